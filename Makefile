@@ -1,0 +1,49 @@
+# doltile
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BLOCK := designs.vga.cells
+CONFIG := signoff/vga.toml
+LOCK ?= ../shared/lock
+
+.PHONY: all views test check signoff pending lock tools clean
+
+all: views
+
+# Python packages, in a virtual environment of the project's own
+$(VENV)/installed: requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+views: $(VENV)/installed
+	rm -rf build/gds build/spice build/placement
+	$(PY) -m doltile.build $(BLOCK) --out build
+
+test: $(VENV)/installed
+	$(PY) -m pytest tests
+
+check: tools test views
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+# Copy the locked limits while working; CI never reads the lock's folder
+lock:
+	rsync -rl --exclude pending $(LOCK)/ .
+	signoff lock
+
+tools:
+	@for tool in ngspice magic netgen klayout openvaf signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT does not hold ihp-sg13g2" >&2; exit 1; }
+
+clean:
+	rm -rf build

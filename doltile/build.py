@@ -1,0 +1,41 @@
+# Build every cell of a block
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from . import netlister, tiler
+
+
+def build_cells(module_name, out):
+    module = importlib.import_module(module_name)
+    out = Path(out)
+    for folder in ("gds", "spice", "placement"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    summary = []
+    for make in module.CELLS:
+        placement = make()
+        print(f"build: {placement.name}", flush=True)
+        built = tiler.build(placement)
+        built.write(out / "gds" / f"{placement.name}.gds", out / "placement" / f"{placement.name}.json", placement)
+        (out / "spice" / f"{placement.name}.spice").write_text(netlister.netlist(placement))
+        devices = sum(len(tile.primitive.fragment().devices) for tile in placement.tiles)
+        summary.append((placement.name, built.width, built.height, devices))
+    return summary
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the GDS, SPICE and placement of every cell of a block.")
+    parser.add_argument("module", help="block description, such as designs.vga.cells")
+    parser.add_argument("--out", default="build")
+    args = parser.parse_args(argv)
+    summary = build_cells(args.module, args.out)
+    print(f"{'cell':<16} {'width um':>9} {'height um':>9} {'devices':>7}")
+    for name, width, height, devices in summary:
+        print(f"{name:<16} {width:>9.2f} {height:>9.2f} {devices:>7}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,8 @@
+# Primitives
+
+from .base import Canvas, Device, Drawn, Fragment, Pin, Primitive, PrimitiveError
+from .mos import MosUnit
+from .pair import Pair
+from .ring import GuardRing
+
+GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing}

@@ -1,0 +1,79 @@
+# Guard rings
+
+from .base import Drawn, Fragment, Pin, Primitive, fmt
+
+# Band from the enclosed edge outward, in um: Metal1 from 0, Activ between these
+ACTIVE_INNER = 0.24
+ACTIVE_OUTER = 0.54
+
+
+class GuardRing(Primitive):
+    """A closed tie ring around a width by height region.
+
+    A ptap ring (substrate tie on vss) has pSD over its Activ. An ntap ring
+    (n-well tie on vdd) has NWell under the whole region and the ring. The
+    ring's Metal1 starts at the enclosed edge, so that Metal1 brought to the
+    edge of the enclosed tiles joins the ring.
+    """
+
+    prefix = "guard ring"
+    ports = ("tie",)
+
+    def __init__(self, kind, width, height, tech=None):
+        super().__init__(tech)
+        self.params = {key: value for key, value in locals().items() if key not in ("self", "tech", "__class__")}
+        self.require(kind in ("ptap", "ntap"), f"kind '{kind}' is not ptap or ntap")
+        self.kind = kind
+        self.width, self.height = float(width), float(height)
+        least = self.tech.rule("Act.a")
+        self.require(min(self.width, self.height) >= least - 1e-9,
+                     f"enclosed region {self.width} x {self.height} um is below Act.a = {least} um")
+        self.require(self.tech.on_grid(self.width) and self.tech.on_grid(self.height),
+                     "enclosed region is off the manufacturing grid")
+        rule = self.tech.rule
+        if kind == "ptap":
+            outer = ACTIVE_OUTER + rule("pSD.c1") + rule("M1.e")
+        else:
+            outer = ACTIVE_OUTER + rule("NW.e") + rule("NW.d")
+        self.band = self.pitch_up(outer)
+
+    @property
+    def name(self):
+        return f"{self.kind}_ring_{fmt(self.width)}x{fmt(self.height)}"
+
+    def fragment(self):
+        return Fragment(self.ports, [])
+
+    def _draw(self, canvas):
+        rule = self.tech.rule
+        band, width, height = self.band, self.width, self.height
+        inner = (band, band, band + width, band + height)
+
+        def frame(layer, near, far):
+            left, bottom, right, top = inner
+            canvas.rect(layer, left - far, bottom - far, right + far, bottom - near)
+            canvas.rect(layer, left - far, top + near, right + far, top + far)
+            canvas.rect(layer, left - far, bottom - near, left - near, top + near)
+            canvas.rect(layer, right + near, bottom - near, right + far, top + near)
+
+        frame("Activ", ACTIVE_INNER, ACTIVE_OUTER)
+        frame("Metal1", 0, ACTIVE_OUTER)
+        if self.kind == "ptap":
+            frame("pSD", ACTIVE_INNER - rule("pSD.c1"), ACTIVE_OUTER + rule("pSD.c1"))
+        else:
+            grow = ACTIVE_OUTER + rule("NW.e")
+            canvas.rect("NWell", band - grow, band - grow, band + width + grow, band + height + grow)
+
+        # Contacts: full rows along the bottom and top, the sides in between
+        cut, space, enclosure = rule("Cnt.a"), rule("Cnt.b"), rule("Cnt.c")
+        left, bottom, right, top = inner
+        for low, high in ((bottom - ACTIVE_OUTER, bottom - ACTIVE_INNER), (top + ACTIVE_INNER, top + ACTIVE_OUTER)):
+            canvas.contacts_along("Cont", left - ACTIVE_OUTER, low, right + ACTIVE_OUTER, high, cut, space, enclosure)
+        inset = space - enclosure
+        for low, high in ((left - ACTIVE_OUTER, left - ACTIVE_INNER), (right + ACTIVE_INNER, right + ACTIVE_OUTER)):
+            canvas.contacts_along("Cont", low, bottom - ACTIVE_INNER + inset, high, top + ACTIVE_INNER - inset,
+                                  cut, space, enclosure)
+
+        size = 2 * band
+        pin = Pin("tie", "Metal1", (left - ACTIVE_OUTER, bottom - ACTIVE_OUTER, right + ACTIVE_OUTER, bottom))
+        return Drawn(canvas.cell, round(width + size, 4), round(height + size, 4), [pin])

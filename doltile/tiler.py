@@ -1,0 +1,261 @@
+# Tiler
+
+import json
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech as techmod
+from .placement import PlacementError
+from .primitives import GuardRing
+
+ROUTE_WIDTH = 0.2
+
+
+class TilerError(ValueError):
+    pass
+
+
+@dataclass
+class Built:
+    layout: db.Layout
+    cell: db.Cell
+    width: float
+    height: float
+    tiles: dict          # tile name -> (x, y, drawn) in top-cell um
+    ring: object = None  # drawn ring, at the origin
+    routes: list = field(default_factory=list)
+
+    def data(self, placement):
+        """Placement data with the drawn positions and sizes."""
+        record = placement.data()
+        for entry in record["tiles"]:
+            x, y, drawn = self.tiles[entry["name"]]
+            entry["box"] = [x, y, round(x + drawn.width, 4), round(y + drawn.height, 4)]
+            entry["units"] = [[role, round(x + ux, 4), round(y + uy, 4)] for role, ux, uy in drawn.units]
+        record["size"] = [self.width, self.height]
+        return record
+
+    def write(self, gds_path, data_path, placement):
+        self.layout.write(str(gds_path))
+        with open(data_path, "w") as stream:
+            json.dump(self.data(placement), stream, indent=1, sort_keys=True)
+            stream.write("\n")
+
+
+def _multiple(value, pitch):
+    return abs(value / pitch - round(value / pitch)) < 1e-6
+
+
+def build(placement, tech=None):
+    """Draw a placement: tiles by abutment on the grid, a ring, routes on tracks, port labels."""
+    tech = tech or techmod.default()
+    try:
+        placement.check()
+    except PlacementError as error:
+        raise TilerError(str(error)) from None
+    pitch = tech.pitch
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    top = layout.create_cell(placement.name)
+
+    # Tiles on the grid, abutted, never overlapping
+    drawn = {}
+    for tile in placement.tiles:
+        if not (_multiple(tile.x, pitch) and _multiple(tile.y, pitch)):
+            raise TilerError(f"{placement.name}: tile {tile.name} at ({tile.x}, {tile.y}) um is off the "
+                             f"{pitch} um grid")
+        if tile.x < 0 or tile.y < 0:
+            raise TilerError(f"{placement.name}: tile {tile.name} lies below or left of the origin")
+        cell = tile.primitive.draw(layout)
+        if not (_multiple(cell.width, pitch) and _multiple(cell.height, pitch)):
+            raise TilerError(f"{placement.name}: tile {tile.name} is {cell.width} x {cell.height} um, "
+                             f"not whole grid pitches")
+        drawn[tile.name] = (tile.x, tile.y, cell)
+    names = list(drawn)
+    for i, first in enumerate(names):
+        x1, y1, a = drawn[first]
+        for second in names[i + 1:]:
+            x2, y2, b = drawn[second]
+            if x1 < x2 + b.width - 1e-6 and x2 < x1 + a.width - 1e-6 and y1 < y2 + b.height - 1e-6 and y2 < y1 + a.height - 1e-6:
+                raise TilerError(f"{placement.name}: tiles {first} and {second} overlap")
+    _check_abutment(placement, drawn, layout, tech)
+    width = round(max(x + c.width for x, y, c in drawn.values()), 4)
+    height = round(max(y + c.height for x, y, c in drawn.values()), 4)
+
+    # Ring around the array, which moves the array up and right by the ring's band
+    offset = 0.0
+    ring = None
+    if placement.ring:
+        ring_primitive = GuardRing(placement.ring.kind, width, height, tech=tech)
+        ring = ring_primitive.draw(layout)
+        offset = ring_primitive.band
+        top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans(0, 0)))
+    placed = {}
+    for name, (x, y, cell) in drawn.items():
+        px, py = round(x + offset, 4), round(y + offset, 4)
+        top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(tech.to_dbu(px), tech.to_dbu(py))))
+        placed[name] = (px, py, cell)
+    built = Built(layout, top, round(width + 2 * offset, 4), round(height + 2 * offset, 4), placed, ring)
+
+    for route in placement.routes:
+        _route(built, placement, route, tech)
+    _check_routes(built, placement, tech)
+    _label(built, placement, tech)
+    return built
+
+
+def _check_abutment(placement, drawn, layout, tech):
+    """Metal that meets across a tile edge must be pins of one net on both sides."""
+    tiles = {tile.name: tile for tile in placement.tiles}
+    names = list(drawn)
+    for layer_name, space in (("Metal1", "M1.e"), ("Metal2", "Mn.e"), ("Metal3", "Mn.e")):
+        layer = tech.layer(layer_name)
+        index = layout.layer(layer.number, layer.datatype)
+        reach = tech.to_dbu(tech.rule(space)) - 1
+        shapes, pins = {}, {}
+        for name in names:
+            x, y, cell = drawn[name]
+            move = db.Trans(tech.to_dbu(x), tech.to_dbu(y))
+            shapes[name] = db.Region(cell.cell.begin_shapes_rec(index)).merged().transformed(move)
+            pins[name] = [(tiles[name].nets[pin.port], db.Region(db.Box(*[tech.to_dbu(v) for v in pin.box])).transformed(move))
+                          for pin in cell.pins if pin.layer == layer_name]
+        for i, first in enumerate(names):
+            for second in names[i + 1:]:
+                near = shapes[second].interacting(shapes[first].sized(reach))
+                for polygon in near.each():
+                    piece = db.Region(polygon)
+                    facing = shapes[first].interacting(piece.sized(reach))
+                    nets = {net for net, box in pins[second] if not piece.interacting(box).is_empty()}
+                    nets_first = {net for facing_polygon in facing.each()
+                                  for net, box in pins[first] if not db.Region(facing_polygon).interacting(box).is_empty()}
+                    if len(nets) != 1 or nets != nets_first:
+                        raise TilerError(f"{placement.name}: tiles {first} and {second} meet on {layer_name} "
+                                         f"with nets {sorted(nets_first) or ['unnamed']} and {sorted(nets) or ['unnamed']}")
+
+
+def _pin_box(built, placement, tile_name, port):
+    x, y, drawn = built.tiles[tile_name]
+    pins = drawn.pins_of(port)
+    if not pins:
+        raise TilerError(f"{placement.name}: tile {tile_name} has no pin shape for port {port}")
+    pin = pins[0]
+    left, bottom, right, top = pin.box
+    return pin.layer, (round(left + x, 4), round(bottom + y, 4), round(right + x, 4), round(top + y, 4))
+
+
+def _layer(built, tech, name, purpose="drawing"):
+    layer = tech.layer(name, purpose)
+    return built.layout.layer(layer.number, layer.datatype)
+
+
+def _rect(built, tech, name, left, bottom, right, top, purpose="drawing"):
+    to = tech.to_dbu
+    built.cell.shapes(_layer(built, tech, name, purpose)).insert(db.Box(to(left), to(bottom), to(right), to(top)))
+
+
+def _route(built, placement, route, tech):
+    """Metal2 up or down from each pin to the Metal3 track, then along it."""
+    rule = tech.rule
+    pitch = tech.pitch
+    if len(route.pins) < 2:
+        raise TilerError(f"{placement.name}: route {route.net} joins fewer than two pins")
+    if not isinstance(route.track, int) or route.track < 0:
+        raise TilerError(f"{placement.name}: route {route.net} has track {route.track}, not a whole track number")
+    via, half = rule("V1.a"), rule("V1.a") / 2
+    endcap = rule("V1.c1")
+    track_y = round(route.track * pitch, 4)
+    if not 0 < track_y < built.height:
+        raise TilerError(f"{placement.name}: track {route.track} of {route.net} lies outside the cell")
+    least_stub = rule("Mn.d") / ROUTE_WIDTH
+    xs, stubs = [], []
+    for tile_name, port in route.pins:
+        layer, (left, bottom, right, top) = _pin_box(built, placement, tile_name, port)
+        if layer not in ("Metal1", "Metal2"):
+            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is on {layer}, not Metal1 or Metal2")
+
+        # Grid line through the pin with room for a via, nearest its centre
+        margin = half + (rule("V1.c") if layer == "Metal1" else rule("Mn.c"))
+        centre = (left + right) / 2
+        lines = [k * pitch for k in range(math.ceil((left + margin) / pitch - 1e-6),
+                                          math.floor((right - margin) / pitch + 1e-6) + 1)]
+        if not lines:
+            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is crossed by no Metal2 track")
+        x = round(min(lines, key=lambda line: (abs(line - centre), line)), 4)
+        y = round((bottom + top) / 2, 4)
+        if layer == "Metal1":
+            if top - bottom < via + 2 * endcap - 1e-6:
+                raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
+            _rect(built, tech, "Via1", x - half, y - half, x + half, y + half)
+
+        # Metal2 stub with end caps, long enough for the area rule
+        low, high = min(y, track_y) - half - rule("Vn.c1"), max(y, track_y) + half + rule("Vn.c1")
+        if high - low < least_stub:
+            high = low + tech.snap(least_stub)
+        stubs.append((x - ROUTE_WIDTH / 2, low, x + ROUTE_WIDTH / 2, high))
+        _rect(built, tech, "Metal2", *stubs[-1])
+        _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+        xs.append(x)
+
+    # Metal3 along the track
+    left, right = min(xs) - half - rule("Vn.c1"), max(xs) + half + rule("Vn.c1")
+    if right - left < least_stub:
+        right = left + tech.snap(least_stub)
+    _rect(built, tech, "Metal3", left, track_y - ROUTE_WIDTH / 2, right, track_y + ROUTE_WIDTH / 2)
+
+    # Keep the drawn shapes for the spacing check
+    to = tech.to_dbu
+    metal2 = db.Region()
+    for box in stubs:
+        metal2.insert(db.Box(*[to(v) for v in box]))
+    metal3 = db.Region(db.Box(to(left), to(track_y - ROUTE_WIDTH / 2), to(right), to(track_y + ROUTE_WIDTH / 2)))
+    built.routes.append((route.net, {"Metal2": metal2, "Metal3": metal3}))
+
+
+def _check_routes(built, placement, tech):
+    """No route touches another net, and every route keeps its space on Metal2 and Metal3."""
+    space = tech.to_dbu(tech.rule("Mn.e"))
+    for layer_name in ("Metal2", "Metal3"):
+        everything = db.Region(built.cell.begin_shapes_rec(_layer(built, tech, layer_name))).merged()
+        foreign_pins = []
+        for tile in placement.tiles:
+            x, y, drawn = built.tiles[tile.name]
+            for pin in drawn.pins:
+                if pin.layer == layer_name:
+                    box = db.Box(*[tech.to_dbu(v) for v in (pin.box[0] + x, pin.box[1] + y, pin.box[2] + x, pin.box[3] + y)])
+                    foreign_pins.append((tile.nets[pin.port], box))
+        for net, regions in built.routes:
+            mine = everything.interacting(regions[layer_name])
+            clash = [other for other, other_regions in built.routes
+                     if other != net and not mine.interacting(other_regions[layer_name]).is_empty()]
+            clash += [pin_net for pin_net, box in foreign_pins
+                      if pin_net != net and not mine.interacting(db.Region(box)).is_empty()]
+            if clash:
+                raise TilerError(f"{placement.name}: route {net} on {layer_name} touches net {sorted(set(clash))[0]}")
+            near = mine.separation_check(everything - mine, space)
+            if not near.is_empty():
+                raise TilerError(f"{placement.name}: route {net} on {layer_name} comes nearer than "
+                                 f"{tech.rule('Mn.e')} um to another shape")
+
+
+def _label(built, placement, tech):
+    """Each port named on its metal in the top cell."""
+    for port in placement.ports:
+        found = None
+        for tile in placement.tiles:
+            for name, net in tile.nets.items():
+                if net == port and built.tiles[tile.name][2].pins_of(name):
+                    found = _pin_box(built, placement, tile.name, name)
+                    break
+            if found:
+                break
+        if found is None and placement.ring and placement.ring.net == port:
+            pin = built.ring.pins_of("tie")[0]
+            found = (pin.layer, pin.box)
+        if found is None:
+            raise TilerError(f"{placement.name}: port {port} has no pin shape to label")
+        layer, (left, bottom, right, top) = found
+        _rect(built, tech, layer, left, bottom, right, top, purpose="pin")
+        text = db.Text(port, db.Trans(tech.to_dbu((left + right) / 2), tech.to_dbu((bottom + top) / 2)))
+        built.cell.shapes(_layer(built, tech, layer, "pin")).insert(text)

@@ -1,0 +1,147 @@
+# Primitive generators
+
+import klayout.db as db
+import pytest
+
+from doltile.primitives import GuardRing, MosUnit, Pair, PrimitiveError
+
+
+def whole_pitches(value, pitch):
+    return abs(value / pitch - round(value / pitch)) < 1e-6
+
+
+def fresh_layout(tech):
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    return layout
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_unit_at_its_minimum(tech, kind):
+    unit = MosUnit(kind, w=0.3, l=0.13, nf=1)
+    drawn = unit.draw(fresh_layout(tech))
+    assert {pin.port for pin in drawn.pins} == {"d", "g", "s"}
+    assert whole_pitches(drawn.width, tech.pitch) and whole_pitches(drawn.height, tech.pitch)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_unit_length_below_rule_refused(kind):
+    with pytest.raises(PrimitiveError, match="Gat.a"):
+        MosUnit(kind, w=1.0, l=0.125, nf=1)
+
+
+def test_mos_unit_finger_below_contact_refused():
+    with pytest.raises(PrimitiveError, match="finger width"):
+        MosUnit("nmos", w=0.295, l=0.13, nf=1)
+    with pytest.raises(PrimitiveError, match="finger width"):
+        MosUnit("nmos", w=1.18, l=0.13, nf=4)
+
+
+@pytest.mark.parametrize("count", [0, -1, 1.5])
+def test_mos_unit_finger_count_below_one_refused(count):
+    with pytest.raises(PrimitiveError, match="finger count"):
+        MosUnit("nmos", w=1.0, l=0.13, nf=count)
+
+
+def test_mos_unit_wrong_kind_refused():
+    with pytest.raises(PrimitiveError, match="kind"):
+        MosUnit("npn", w=1.0, l=0.13, nf=1)
+
+
+def test_mos_unit_off_grid_refused():
+    with pytest.raises(PrimitiveError, match="grid"):
+        MosUnit("nmos", w=1.001, l=0.13, nf=1)
+
+
+def test_mos_unit_strap_below_via_refused():
+    with pytest.raises(PrimitiveError, match="strap"):
+        MosUnit("nmos", w=1.0, l=0.13, nf=1, source_strap=0.28)
+
+
+def test_mos_unit_fragment():
+    fragment = MosUnit("nmos", w=4.0, l=0.13, nf=4).fragment()
+    assert fragment.ports == ("d", "g", "s", "b")
+    (device,) = fragment.devices
+    assert device.model == "sg13_lv_nmos"
+    assert device.nets == ("d", "g", "s", "b")
+    assert device.params == {"w": 4.0, "l": 0.13, "ng": 4}
+
+
+def test_tied_unit_joins_every_terminal():
+    (device,) = MosUnit("pmos", w=1.0, l=0.13, nf=2, tied=True).fragment().devices
+    assert device.model == "sg13_lv_pmos"
+    assert device.nets == ("t", "t", "t", "b")
+
+
+def test_pair_fragment():
+    pair = Pair("nmos", w=22.0, l=0.13, nf=5, units=2)
+    fragment = pair.fragment()
+    assert len(fragment.devices) == 2 * 2 + 2
+    dummies = [device for device in fragment.devices if device.name.startswith("MD")]
+    assert len(dummies) == 2
+    for dummy in dummies:
+        assert set(dummy.nets) == {"b"}
+    side_a = [device for device in fragment.devices if device.name.startswith("MA")]
+    side_b = [device for device in fragment.devices if device.name.startswith("MB")]
+    assert len(side_a) == len(side_b) == 2
+    assert {tuple(sorted(device.params.items())) for device in side_a + side_b} == {(("l", 0.13), ("ng", 5), ("w", 11.0))}
+    assert sum(device.params["w"] for device in side_a) == pytest.approx(22.0)
+    assert {device.nets for device in side_a} == {("da", "ga", "sa", "b")}
+    assert {device.nets for device in side_b} == {("db", "gb", "sb", "b")}
+
+
+def test_pair_order_is_common_centroid(tech):
+    pair = Pair("nmos", w=8.0, l=0.13, nf=2, units=4)
+    assert pair.pattern() == ["dummy"] + list("abbaabba") + ["dummy"]
+    drawn = pair.draw(fresh_layout(tech))
+    centres = {}
+    for role, x, y in drawn.units:
+        centres.setdefault(role, []).append((x, y))
+    mean = {role: sum(x for x, _ in points) / len(points) for role, points in centres.items()}
+    assert mean["a"] == pytest.approx(mean["b"], abs=tech.grid)
+    assert mean["dummy"] == pytest.approx(mean["a"], abs=tech.grid)
+
+
+@pytest.mark.parametrize("units", [1, 3, 0])
+def test_pair_odd_units_refused(units):
+    with pytest.raises(PrimitiveError, match="units"):
+        Pair("nmos", w=8.0, l=0.13, nf=2, units=units)
+
+
+def test_pair_finger_count_below_one_refused():
+    with pytest.raises(PrimitiveError, match="finger count"):
+        Pair("nmos", w=8.0, l=0.13, nf=0)
+
+
+def test_pair_length_below_rule_refused():
+    with pytest.raises(PrimitiveError, match="Gat.a"):
+        Pair("nmos", w=8.0, l=0.12, nf=2)
+
+
+def test_pair_buses_are_pins(tech):
+    drawn = Pair("nmos", w=4.0, l=0.13, nf=1).draw(fresh_layout(tech))
+    for port in ("da", "db", "ga", "gb", "sa", "sb"):
+        (pin,) = drawn.pins_of(port)
+        assert pin.layer == "Metal2"
+    assert len(drawn.pins_of("b")) == 2
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_below_rule_refused(kind):
+    with pytest.raises(PrimitiveError, match="Act.a"):
+        GuardRing(kind, 0.145, 5.0)
+    GuardRing(kind, 0.15, 5.0)
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_size(tech, kind):
+    ring = GuardRing(kind, 4.8, 2.4)
+    drawn = ring.draw(fresh_layout(tech))
+    assert drawn.width == pytest.approx(4.8 + 2 * ring.band)
+    assert drawn.height == pytest.approx(2.4 + 2 * ring.band)
+    assert whole_pitches(ring.band, tech.pitch)
+
+
+def test_ring_wrong_kind_refused():
+    with pytest.raises(PrimitiveError, match="kind"):
+        GuardRing("nwell", 4.8, 2.4)

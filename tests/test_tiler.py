@@ -1,0 +1,158 @@
+# Tiler
+
+import klayout.db as db
+import pytest
+
+from doltile import tiler
+from doltile.placement import Placement, PlacementError, Ring, Route, Tile
+from doltile.primitives import MosUnit, Pair
+
+
+def unit_tile(name, x, y, nets=None):
+    unit = MosUnit("nmos", w=2.0, l=0.13, nf=2)
+    return Tile(name, unit, x, y, nets or {"d": f"{name}_d", "g": f"{name}_g", "s": "vss", "b": "vss"})
+
+
+def two_units(tech, second_x=None, **placement):
+    first = unit_tile("M1", 0, 0)
+    width = first.primitive.draw(db.Layout()).width
+    second = unit_tile("M2", width if second_x is None else second_x, 0)
+    ports = placement.pop("ports", ["M1_d", "M1_g", "M2_d", "M2_g", "vss"])
+    return Placement("row", ports, [first, second], **placement)
+
+
+def test_abutted_tiles_accepted(tech):
+    built = tiler.build(two_units(tech))
+    assert built.width == pytest.approx(2 * built.tiles["M1"][2].width)
+
+
+def test_off_grid_tile_refused(tech):
+    placement = two_units(tech, second_x=5.0)
+    with pytest.raises(tiler.TilerError, match="off the"):
+        tiler.build(placement)
+
+
+def test_overlapping_tiles_refused(tech):
+    placement = two_units(tech, second_x=tech.pitch)
+    with pytest.raises(tiler.TilerError, match="overlap"):
+        tiler.build(placement)
+
+
+def test_unbound_port_refused(tech):
+    placement = two_units(tech)
+    del placement.tiles[0].nets["g"]
+    with pytest.raises(tiler.TilerError, match="unbound"):
+        tiler.build(placement)
+
+
+def test_unknown_port_refused():
+    placement = Placement("one", ["d"], [unit_tile("M1", 0, 0)])
+    placement.tiles[0].nets["x"] = "d"
+    with pytest.raises(PlacementError, match="no ports"):
+        placement.check()
+
+
+def test_duplicate_tile_names_refused(tech):
+    placement = two_units(tech)
+    placement.tiles[1].name = "M1"
+    with pytest.raises(tiler.TilerError, match="twice"):
+        tiler.build(placement)
+
+
+def test_ports_are_labelled_in_top_cell(tech):
+    built = tiler.build(two_units(tech, ring=Ring("ptap", "vss")))
+    texts = set()
+    for index in built.layout.layer_indexes():
+        for shape in built.cell.shapes(index).each():
+            if shape.is_text():
+                texts.add(shape.text.string)
+    assert texts == {"M1_d", "M1_g", "M2_d", "M2_g", "vss"}
+
+
+def test_ring_moves_array_by_its_band(tech):
+    built = tiler.build(two_units(tech, ring=Ring("ptap", "vss")))
+    x, y, _ = built.tiles["M1"]
+    assert x == pytest.approx(y) and x > 0
+
+
+def test_route_joins_two_gates(tech):
+    placement = two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"])
+    placement.tiles[0].nets["g"] = "gate"
+    placement.tiles[1].nets["g"] = "gate"
+    placement.routes.append(Route("gate", [("M1", "g"), ("M2", "g")], track=2))
+    built = tiler.build(placement)
+    metal3 = db.Region(built.cell.begin_shapes_rec(built.layout.layer(30, 0)))
+    assert metal3.count() == 1
+    vias = db.Region(built.cell.begin_shapes_rec(built.layout.layer(19, 0)))
+    assert vias.count() == 2
+
+
+def test_routes_on_one_track_refused(tech):
+    placement = two_units(tech, ports=["gate", "drain", "vss"])
+    for tile in placement.tiles:
+        tile.nets.update({"g": "gate", "d": "drain"})
+    placement.routes.append(Route("gate", [("M1", "g"), ("M2", "g")], track=2))
+    placement.routes.append(Route("drain", [("M1", "d"), ("M2", "d")], track=2))
+    with pytest.raises(tiler.TilerError, match="touches|nearer"):
+        tiler.build(placement)
+
+
+def test_route_to_wrong_net_refused(tech):
+    placement = two_units(tech)
+    placement.routes.append(Route("M1_g", [("M1", "g"), ("M2", "g")], track=2))
+    with pytest.raises(tiler.TilerError, match="on net"):
+        tiler.build(placement)
+
+
+def test_route_track_outside_cell_refused(tech):
+    placement = two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"])
+    placement.tiles[0].nets["g"] = placement.tiles[1].nets["g"] = "gate"
+    placement.routes.append(Route("gate", [("M1", "g"), ("M2", "g")], track=400))
+    with pytest.raises(tiler.TilerError, match="outside"):
+        tiler.build(placement)
+
+
+def test_route_across_pair_bus_refused(tech):
+    # A Metal2 stub from a bus up to a track above crosses the other buses
+    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
+    nets = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
+    tile = Tile("P", pair, 0, 0, nets)
+    drawn = pair.draw(db.Layout())
+    (gate_bus,) = drawn.pins_of("ga")
+    track = int((gate_bus.box[1] + gate_bus.box[3]) / 2 / tech.pitch)
+    placement = Placement("p", list(nets.values()), [tile],
+                          routes=[Route("sa", [("P", "sa"), ("P", "sa")], track=track)])
+    with pytest.raises(tiler.TilerError, match="touches"):
+        tiler.build(placement)
+
+
+def test_abutting_buses_of_two_nets_refused(tech):
+    # Two pairs side by side: their Metal2 buses meet at the shared edge
+    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
+    width = pair.draw(db.Layout()).width
+    left = {"da": "a1", "db": "b1", "ga": "c1", "gb": "d1", "sa": "e1", "sb": "f1", "b": "vss"}
+    right = {port: net.replace("1", "2") if net != "vss" else net for port, net in left.items()}
+    placement = Placement("twin", sorted(set(left.values()) | set(right.values())),
+                          [Tile("P1", pair, 0, 0, left), Tile("P2", pair, width, 0, right)])
+    with pytest.raises(tiler.TilerError, match="meet on Metal2"):
+        tiler.build(placement)
+
+
+def test_abutting_ties_of_one_net_accepted(tech):
+    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
+    width = pair.draw(db.Layout()).width
+    nets = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
+    placement = Placement("twin", sorted(set(nets.values())),
+                          [Tile("P1", pair, 0, 0, nets), Tile("P2", pair, width, 0, dict(nets))])
+    tiler.build(placement)
+
+
+def test_placement_data_holds_boxes_and_units(tech, tmp_path):
+    placement = two_units(tech)
+    built = tiler.build(placement)
+    data = built.data(placement)
+    assert [entry["name"] for entry in data["tiles"]] == ["M1", "M2"]
+    assert data["tiles"][1]["box"][0] == pytest.approx(data["tiles"][0]["box"][2])
+    assert data["tiles"][0]["primitive"] == "MosUnit"
+    built.write(tmp_path / "row.gds", tmp_path / "row.json", placement)
+    assert (tmp_path / "row.gds").stat().st_size > 0
