@@ -142,15 +142,29 @@ before the part is built.
        also reports Iu after the ramp, and runs a slow ramp of 100 us as well
        as the 1 us ramp.
      - The rows bias_startup_iu and bias_startup_slow of the project's own
-       configuration (bias part). STUDY_B
+       configuration (bias part). The zero-current state was not shown in
+       simulation: a K = 4 core without start-up, at tt, reached its current
+       by the end of 1 us and 100 us ramps, and left a held-off state at full
+       supply within 1.55 us ("Second review studies", Study B). Simulation
+       does not show that silicon starts, so the start-up circuit and the rows
+       stay.
    * - 10
-     - Slow transistors with low-value resistors (ss, 125 °C, 1.08 V, bcs)
-       may not meet the gain and the supply current together. RL falls to
-       0.82 of its wcs value, and the current that would restore gm·RL breaks
-       8 mA.
-     - STUDY_A_SEVERITY
-     - STUDY_A_FIX
-     - STUDY_A_COVER
+     - Slow transistors with low-value resistors cannot meet the gain and
+       the supply current together. At ss, 125 °C and 1.08 V with bcs
+       resistors, one stage of the planned size (22 um pairs, 330 ohm loads,
+       10 ohm of degeneration, ideal tails) gives 4.76 dB at 1.2 mA a tail,
+       so three stages give 14.3 dB against 16 dB at the tail current that the
+       8 mA limit allows. No tail current up to 1.4 mA reaches 16 dB, and the
+       pair falls below 0.5 V above 1.26 mA ("Second review studies",
+       Study A).
+     - high
+     - Open. The stages are sized at ss, 125 °C and 1.08 V with bcs and with
+       wcs passives before layout. The mend is chosen there, between load
+       segments switched by a trim that follows the rppd spread and a pair
+       sized for more gm at the same current. The crossing is then kept as a
+       corner of the project's own configuration.
+     - "Second review studies", Study A, and the sizing part. Listed in
+       ``signoff/pending`` until mended.
    * - 11
      - The model_gain row lets each view pick its own trim. The model bench
        runs the gain bench, calibration included, on the Verilog-A view and

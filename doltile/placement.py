@@ -23,7 +23,7 @@ class Route:
     """A net joined on a Metal3 track, reached from each pin by a Metal2 track."""
     net: str
     pins: list          # (tile name, port) pairs
-    track: int          # Metal3 track number, counted in grid pitches from the array's bottom
+    track: int          # Metal3 track number, in grid pitches from the bottom edge of the cell
 
 
 @dataclass

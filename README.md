@@ -56,7 +56,8 @@ the code imports are installed.
 | `designs/vga` | the amplifier's cells |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `tests/` | unit tests; `tests/cases` holds inputs written for them |
-| `doc/` | the design description and the design review |
+| `doc/` | the amplifier's design description and the design review |
+| `studies/` | short simulations that answer review cases, each with its decks, a run script and its results |
 
 ## The tile grid
 
