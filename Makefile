@@ -6,6 +6,8 @@ PY := $(VENV)/bin/python
 BLOCK := designs.vga.cells
 CONFIG := signoff/vga.toml
 LOCK ?= ../shared/lock
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all views test check signoff pending lock tools clean
 

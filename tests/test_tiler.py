@@ -8,6 +8,9 @@ from doltile.placement import Placement, PlacementError, Ring, Route, Tile
 from doltile.primitives import MosUnit, Pair
 
 
+PAIR_NETS = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
+
+
 def unit_tile(name, x, y, nets=None):
     unit = MosUnit("nmos", w=2.0, l=0.13, nf=2)
     return Tile(name, unit, x, y, nets or {"d": f"{name}_d", "g": f"{name}_g", "s": "vss", "b": "vss"})
@@ -115,7 +118,7 @@ def test_route_track_outside_cell_refused(tech):
 def test_route_across_pair_bus_refused(tech):
     # A Metal2 stub from a bus up to a track above crosses the other buses
     pair = Pair("nmos", w=4.0, l=0.13, nf=1)
-    nets = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
+    nets = dict(PAIR_NETS)
     tile = Tile("P", pair, 0, 0, nets)
     drawn = pair.draw(db.Layout())
     (gate_bus,) = drawn.pins_of("ga")
@@ -126,25 +129,22 @@ def test_route_across_pair_bus_refused(tech):
         tiler.build(placement)
 
 
-def test_abutting_buses_of_two_nets_refused(tech):
-    # Two pairs side by side: their Metal2 buses meet at the shared edge
+def twin_pairs(right_nets):
     pair = Pair("nmos", w=4.0, l=0.13, nf=1)
     width = pair.draw(db.Layout()).width
-    left = {"da": "a1", "db": "b1", "ga": "c1", "gb": "d1", "sa": "e1", "sb": "f1", "b": "vss"}
-    right = {port: net.replace("1", "2") if net != "vss" else net for port, net in left.items()}
-    placement = Placement("twin", sorted(set(left.values()) | set(right.values())),
-                          [Tile("P1", pair, 0, 0, left), Tile("P2", pair, width, 0, right)])
+    ports = sorted(set(PAIR_NETS.values()) | set(right_nets.values()))
+    return Placement("twin", ports, [Tile("P1", pair, 0, 0, dict(PAIR_NETS)), Tile("P2", pair, width, 0, right_nets)])
+
+
+def test_abutting_buses_of_two_nets_refused(tech):
+    # Two pairs side by side: their Metal2 buses meet at the shared edge
+    right = {port: net if net == "vss" else net + "2" for port, net in PAIR_NETS.items()}
     with pytest.raises(tiler.TilerError, match="meet on Metal2"):
-        tiler.build(placement)
+        tiler.build(twin_pairs(right))
 
 
 def test_abutting_ties_of_one_net_accepted(tech):
-    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
-    width = pair.draw(db.Layout()).width
-    nets = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
-    placement = Placement("twin", sorted(set(nets.values())),
-                          [Tile("P1", pair, 0, 0, nets), Tile("P2", pair, width, 0, dict(nets))])
-    tiler.build(placement)
+    tiler.build(twin_pairs(dict(PAIR_NETS)))
 
 
 def test_placement_data_holds_boxes_and_units(tech, tmp_path):

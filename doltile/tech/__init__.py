@@ -83,11 +83,16 @@ def kit_path(kit=KIT, pdk_root=None):
     return path
 
 
-def read_layers(path):
-    """Layer table from the kit's KLayout layer properties file."""
+def _existing(path, kind):
     path = Path(path)
     if not path.is_file():
-        raise TechError(f"layer file {path} is missing")
+        raise TechError(f"{kind} file {path} is missing")
+    return path
+
+
+def read_layers(path):
+    """Layer table from the kit's KLayout layer properties file."""
+    path = _existing(path, "layer")
     try:
         root = ElementTree.parse(path).getroot()
     except ElementTree.ParseError as error:
@@ -113,9 +118,7 @@ def read_layers(path):
 
 def read_rules(path):
     """Rule values by name from the kit's DRC deck settings."""
-    path = Path(path)
-    if not path.is_file():
-        raise TechError(f"rule file {path} is missing")
+    path = _existing(path, "rule")
     try:
         table = json.loads(path.read_text())["drc_rules"]
     except (ValueError, KeyError, TypeError) as error:

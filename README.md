@@ -18,6 +18,7 @@ On a fresh machine you need two commands, run from the repository's root:
     make
     make check
 
+The kit is found under `$PDK_ROOT`, which defaults to `/opt/pdk`.
 `make` installs the Python packages into `.venv` and builds every GDS, SPICE
 netlist and placement into `build/`, then prints a summary of the cells.
 `make check` runs the unit tests, builds every view again from source, runs
