@@ -145,3 +145,13 @@ def test_ring_size(tech, kind):
 def test_ring_wrong_kind_refused():
     with pytest.raises(PrimitiveError, match="kind"):
         GuardRing("nwell", 4.8, 2.4)
+
+
+def test_pair_after_its_unit_drawn_alone(tech):
+    # The pair's unit cell is cached by name, so the pair must not rely on drawing it itself
+    layout = fresh_layout(tech)
+    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
+    MosUnit("nmos", w=2.0, l=0.13, nf=1, source_strap=pair.unit.source_strap, drain_strap=pair.unit.drain_strap,
+            gate_extend=pair.unit.gate_extend).draw(layout)
+    drawn = pair.draw(layout)
+    assert len(drawn.pins_of("da")) == 1

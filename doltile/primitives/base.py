@@ -42,6 +42,8 @@ class Drawn:
     pins: list
     # Device units by group, as (device, x, y) centres in um, for the symmetry check
     units: list = field(default_factory=list)
+    # Named boxes and positions that cells built on this one need
+    geometry: dict = field(default_factory=dict)
 
     def pins_of(self, port):
         return [pin for pin in self.pins if pin.port == port]

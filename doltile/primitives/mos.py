@@ -164,8 +164,8 @@ class MosUnit(Primitive):
             pins = [Pin("t", "Metal1", gate)]
         else:
             pins = [Pin("s", "Metal1", source), Pin("d", "Metal1", drain), Pin("g", "Metal1", gate)]
-        self.geometry = {"source": source, "drain": drain, "gate": gate,
-                         "active": (x(0), y(0), x(active_right), y(finger)),
-                         "drain_columns": [x(c) for c in columns[1::2]],
-                         "source_columns": [x(c) for c in columns[0::2]]}
-        return Drawn(canvas.cell, width, height, pins, [("unit", x(active_right / 2), y(finger / 2))])
+        geometry = {"source": source, "drain": drain, "gate": gate,
+                    "active": (x(0), y(0), x(active_right), y(finger)),
+                    "drain_columns": [x(c) for c in columns[1::2]],
+                    "source_columns": [x(c) for c in columns[0::2]]}
+        return Drawn(canvas.cell, width, height, pins, [("unit", x(active_right / 2), y(finger / 2))], geometry)

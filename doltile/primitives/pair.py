@@ -64,10 +64,10 @@ class Pair(Primitive):
         rule = self.tech.rule
         layout = canvas.layout
         unit = self.unit.draw(layout)
-        geometry = self.unit.geometry
+        geometry = unit.geometry
         dummy = self.dummy.draw(layout)
         pitch = self.tech.pitch
-        via, via_half = rule("V1.a"), rule("V1.a") / 2
+        via_half = rule("V1.a") / 2
 
         # Row of units, abutted
         offsets = []
@@ -124,7 +124,7 @@ class Pair(Primitive):
         canvas.rect("Metal1", *left_tie)
         canvas.rect("Metal1", *right_tie)
 
-        # Pins at the left end of each bus and on the dummy ties
+        # Pins on the whole of each bus and on the dummy ties
         pins = []
         for net, height in buses.items():
             pins.append(Pin(net, "Metal2", (bus_left, round(height - bus_half, 4), bus_right, round(height + bus_half, 4))))
