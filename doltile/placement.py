@@ -33,12 +33,20 @@ class Ring:
 
 
 @dataclass
+class Group:
+    """Tiles that form one common-centroid group, each standing for one device (its role)."""
+    name: str
+    members: dict       # tile name -> role; "dummy" marks a dummy tile
+
+
+@dataclass
 class Placement:
     name: str
     ports: list
     tiles: list
     routes: list = field(default_factory=list)
     ring: Ring = None
+    groups: list = field(default_factory=list)
 
     def tile(self, name):
         for tile in self.tiles:
@@ -69,6 +77,9 @@ class Placement:
                 if tile.nets.get(port) != route.net:
                     raise PlacementError(f"{self.name}: route {route.net} reaches {tile_name}.{port}, "
                                          f"which is on net {tile.nets.get(port)}")
+        for group in self.groups:
+            for tile_name in group.members:
+                self.tile(tile_name)
         unknown = [port for port in self.ports if port not in nets]
         if unknown:
             raise PlacementError(f"{self.name}: ports {unknown} are on no tile")
@@ -85,6 +96,7 @@ class Placement:
             "routes": [{"net": route.net, "pins": [list(pin) for pin in route.pins], "track": route.track}
                        for route in self.routes],
             "ring": {"kind": self.ring.kind, "net": self.ring.net} if self.ring else None,
+            "group_members": [{"name": group.name, "members": dict(group.members)} for group in self.groups],
         }
 
     def dumps(self):

@@ -35,7 +35,29 @@ class Built:
             entry["box"] = [x, y, round(x + drawn.width, 4), round(y + drawn.height, 4)]
             entry["units"] = [[role, round(x + ux, 4), round(y + uy, 4)] for role, ux, uy in drawn.units]
         record["size"] = [self.width, self.height]
+        record["groups"] = self.groups(placement)
         return record
+
+    def groups(self, placement):
+        """Common-centroid groups with every unit's centre in top-cell um.
+
+        A tile whose primitive is a common-centroid array is a group of its
+        own, its units named by device. A placement group names whole tiles,
+        and each unit of a member tile takes the tile's role.
+        """
+        groups = []
+        for tile in placement.tiles:
+            if getattr(tile.primitive, "common_centroid", False):
+                x, y, drawn = self.tiles[tile.name]
+                groups.append({"name": tile.name,
+                               "units": [[role, round(x + ux, 4), round(y + uy, 4)] for role, ux, uy in drawn.units]})
+        for group in placement.groups:
+            units = []
+            for tile_name, role in group.members.items():
+                x, y, drawn = self.tiles[tile_name]
+                units += [[role, round(x + ux, 4), round(y + uy, 4)] for _, ux, uy in drawn.units]
+            groups.append({"name": group.name, "units": units})
+        return groups
 
     def write(self, gds_path, data_path, placement):
         self.layout.write(str(gds_path))

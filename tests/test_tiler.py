@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from doltile import tiler
-from doltile.placement import Placement, PlacementError, Ring, Route, Tile
+from doltile.placement import Group, Placement, PlacementError, Ring, Route, Tile
 from doltile.primitives import MosUnit, Pair
 
 
@@ -156,3 +156,26 @@ def test_placement_data_holds_boxes_and_units(tech, tmp_path):
     assert data["tiles"][0]["primitive"] == "MosUnit"
     built.write(tmp_path / "row.gds", tmp_path / "row.json", placement)
     assert (tmp_path / "row.gds").stat().st_size > 0
+
+
+def test_placement_data_holds_centroid_groups(tech):
+    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
+    placement = Placement("p", sorted(set(PAIR_NETS.values())), [Tile("P", pair, 0, 0, dict(PAIR_NETS))])
+    data = tiler.build(placement).data(placement)
+    (group,) = data["groups"]
+    assert group["name"] == "P"
+    assert [unit[0] for unit in group["units"]] == ["dummy", "a", "b", "b", "a", "dummy"]
+
+
+def test_placement_group_takes_tile_roles(tech):
+    placement = two_units(tech, groups=[Group("mirror", {"M1": "master", "M2": "out"})])
+    data = tiler.build(placement).data(placement)
+    (group,) = data["groups"]
+    assert [unit[0] for unit in group["units"]] == ["master", "out"]
+    assert group["units"][1][1] > group["units"][0][1]
+
+
+def test_group_of_unknown_tile_refused(tech):
+    placement = two_units(tech, groups=[Group("mirror", {"M1": "master", "M9": "out"})])
+    with pytest.raises(tiler.TilerError, match="no tile named M9"):
+        tiler.build(placement)

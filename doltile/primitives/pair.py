@@ -19,6 +19,7 @@ class Pair(Primitive):
     """
 
     prefix = "pair"
+    common_centroid = True
     ports = ("da", "db", "ga", "gb", "sa", "sb", "b")
 
     def __init__(self, kind, w, l, nf, units=2, tech=None):
