@@ -5,13 +5,13 @@ import importlib
 import sys
 from pathlib import Path
 
-from . import netlister, tiler
+from . import lef, netlister, tiler
 
 
 def build_cells(module_name, out):
     module = importlib.import_module(module_name)
     out = Path(out)
-    for folder in ("gds", "spice", "placement"):
+    for folder in ("gds", "spice", "placement", "lef"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     summary = []
     for make in module.CELLS:
@@ -20,6 +20,7 @@ def build_cells(module_name, out):
         built = tiler.build(placement)
         built.write(out / "gds" / f"{placement.name}.gds", out / "placement" / f"{placement.name}.json", placement)
         (out / "spice" / f"{placement.name}.spice").write_text(netlister.netlist(placement))
+        (out / "lef" / f"{placement.name}.lef").write_text(lef.abstract(built, placement, built.tech))
         devices = sum(len(tile.primitive.fragment().devices) for tile in placement.tiles)
         summary.append((placement.name, built.width, built.height, devices))
     return summary

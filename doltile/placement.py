@@ -18,12 +18,33 @@ class Tile:
     nets: dict
 
 
+RING = "ring"
+
+
 @dataclass
 class Route:
-    """A net joined on a Metal3 track, reached from each pin by a Metal2 track."""
+    """A net joined on a Metal3 track, reached from each pin by a Metal2 track.
+
+    A pin is (tile name, port), or (tile name, port, column) to fix its Metal2
+    track. Tracks are counted in grid pitches from the cell's bottom edge
+    (Metal3) and left edge (Metal2), guard ring included.
+    """
     net: str
-    pins: list          # (tile name, port) pairs
-    track: int          # Metal3 track number, in grid pitches from the bottom edge of the cell
+    pins: list
+    track: int
+
+
+@dataclass
+class Rail:
+    """A supply net on a Metal4 rail across the whole cell, tapped from each pin.
+
+    Pins are given as for a route; the tile name "ring" stands for the guard
+    ring. Each pin reaches the rail by a Metal2 stub and a Via2 and Via3 stack.
+    """
+    net: str
+    pins: list
+    track: int
+    width: float = 0.96
 
 
 @dataclass
@@ -47,6 +68,7 @@ class Placement:
     routes: list = field(default_factory=list)
     ring: Ring = None
     groups: list = field(default_factory=list)
+    rails: list = field(default_factory=list)
 
     def tile(self, name):
         for tile in self.tiles:
@@ -71,12 +93,19 @@ class Placement:
             nets.update(tile.nets.values())
         if self.ring:
             nets.add(self.ring.net)
-        for route in self.routes:
-            for tile_name, port in route.pins:
-                tile = self.tile(tile_name)
-                if tile.nets.get(port) != route.net:
+        for route in self.routes + self.rails:
+            for pin in route.pins:
+                if len(pin) not in (2, 3):
+                    raise PlacementError(f"{self.name}: route {route.net} has a pin {pin} that is not "
+                                         "(tile, port) or (tile, port, column)")
+                tile_name, port = pin[:2]
+                if tile_name == RING and isinstance(route, Rail):
+                    found = self.ring.net if self.ring and port == "tie" else None
+                else:
+                    found = self.tile(tile_name).nets.get(port)
+                if found != route.net:
                     raise PlacementError(f"{self.name}: route {route.net} reaches {tile_name}.{port}, "
-                                         f"which is on net {tile.nets.get(port)}")
+                                         f"which is on net {found}")
         for group in self.groups:
             for tile_name in group.members:
                 self.tile(tile_name)
@@ -95,6 +124,8 @@ class Placement:
                       for tile in self.tiles],
             "routes": [{"net": route.net, "pins": [list(pin) for pin in route.pins], "track": route.track}
                        for route in self.routes],
+            "rails": [{"net": rail.net, "pins": [list(pin) for pin in rail.pins], "track": rail.track,
+                       "width": rail.width} for rail in self.rails],
             "ring": {"kind": self.ring.kind, "net": self.ring.net} if self.ring else None,
             "group_members": [{"name": group.name, "members": dict(group.members)} for group in self.groups],
         }

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech as techmod
-from .placement import PlacementError
+from .placement import RING, PlacementError
 from .primitives import GuardRing
 
 ROUTE_WIDTH = 0.2
@@ -26,6 +26,9 @@ class Built:
     tiles: dict          # tile name -> (x, y, drawn) in top-cell um
     ring: object = None  # drawn ring, at the origin
     routes: list = field(default_factory=list)
+    rails: dict = field(default_factory=dict)    # net -> (layer, box) of its rail
+    labels: list = field(default_factory=list)   # (port, layer, box) as labelled
+    tech: object = None
 
     def data(self, placement):
         """Placement data with the drawn positions and sizes."""
@@ -119,11 +122,16 @@ def build(placement, tech=None):
         px, py = round(x + offset, 4), round(y + offset, 4)
         top.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(tech.to_dbu(px), tech.to_dbu(py))))
         placed[name] = (px, py, cell)
-    built = Built(layout, top, round(width + 2 * offset, 4), round(height + 2 * offset, 4), placed, ring)
+    built = Built(layout, top, round(width + 2 * offset, 4), round(height + 2 * offset, 4), placed, ring, tech=tech)
 
     for route in placement.routes:
         _route(built, placement, route, tech)
+    for rail in placement.rails:
+        if rail.net in built.rails:
+            raise TilerError(f"{placement.name}: net {rail.net} has two rails")
+        _rail(built, placement, rail, tech)
     _check_routes(built, placement, tech)
+    _check_rails(built, placement, tech)
     _label(built, placement, tech)
     return built
 
@@ -158,6 +166,11 @@ def _check_abutment(placement, drawn, layout, tech):
 
 
 def _pin_box(built, placement, tile_name, port):
+    if tile_name == RING:
+        if built.ring is None:
+            raise TilerError(f"{placement.name}: a rail reaches the ring, but the placement has none")
+        pin = built.ring.pins_of("tie")[0]
+        return pin.layer, pin.box
     x, y, drawn = built.tiles[tile_name]
     pins = drawn.pins_of(port)
     if not pins:
@@ -177,62 +190,110 @@ def _rect(built, tech, name, left, bottom, right, top, purpose="drawing"):
     built.cell.shapes(_layer(built, tech, name, purpose)).insert(db.Box(to(left), to(bottom), to(right), to(top)))
 
 
+def _region(tech, boxes):
+    to = tech.to_dbu
+    region = db.Region()
+    for box in boxes:
+        region.insert(db.Box(*[to(value) for value in box]))
+    return region
+
+
+def _track_y(built, placement, net, track, tech):
+    if not isinstance(track, int) or track < 0:
+        raise TilerError(f"{placement.name}: route {net} has track {track}, not a whole track number")
+    track_y = round(track * tech.pitch, 4)
+    if not 0 < track_y < built.height:
+        raise TilerError(f"{placement.name}: track {track} of {net} lies outside the cell")
+    return track_y
+
+
+def _stub(built, placement, net, pin, track_y, tech):
+    """Metal2 from a pin to a track height, with a Via1 where the pin is Metal1 and a Via2 on the track."""
+    rule = tech.rule
+    pitch = tech.pitch
+    half = rule("V1.a") / 2
+    tile_name, port = pin[:2]
+    layer, (left, bottom, right, top) = _pin_box(built, placement, tile_name, port)
+    if layer not in ("Metal1", "Metal2"):
+        raise TilerError(f"{placement.name}: pin {tile_name}.{port} is on {layer}, not Metal1 or Metal2")
+
+    # Grid line through the pin with room for a via: the given column, or the nearest to its centre
+    margin = half + (rule("V1.c") if layer == "Metal1" else rule("Mn.c"))
+    lines = list(range(math.ceil((left + margin) / pitch - 1e-6), math.floor((right - margin) / pitch + 1e-6) + 1))
+    if len(pin) == 3:
+        if pin[2] not in lines:
+            raise TilerError(f"{placement.name}: Metal2 track {pin[2]} of {net} does not cross pin {tile_name}.{port} "
+                             "with room for a via")
+        column = pin[2]
+    elif lines:
+        centre = (left + right) / 2 / pitch
+        column = min(lines, key=lambda line: (abs(line - centre), line))
+    else:
+        raise TilerError(f"{placement.name}: pin {tile_name}.{port} is crossed by no Metal2 track")
+    x = round(column * pitch, 4)
+    y = round((bottom + top) / 2, 4)
+    if layer == "Metal1":
+        if top - bottom < rule("V1.a") + 2 * rule("V1.c1") - 1e-6:
+            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
+        _rect(built, tech, "Via1", x - half, y - half, x + half, y + half)
+
+    # Stub with end caps, long enough for the area rule
+    least = rule("Mn.d") / ROUTE_WIDTH
+    low, high = min(y, track_y) - half - rule("Vn.c1"), max(y, track_y) + half + rule("Vn.c1")
+    if high - low < least:
+        high = low + tech.snap(least)
+    stub = (round(x - ROUTE_WIDTH / 2, 4), round(low, 4), round(x + ROUTE_WIDTH / 2, 4), round(high, 4))
+    _rect(built, tech, "Metal2", *stub)
+    _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+    return x, stub
+
+
 def _route(built, placement, route, tech):
     """Metal2 up or down from each pin to the Metal3 track, then along it."""
     rule = tech.rule
-    pitch = tech.pitch
     if len(route.pins) < 2:
         raise TilerError(f"{placement.name}: route {route.net} joins fewer than two pins")
-    if not isinstance(route.track, int) or route.track < 0:
-        raise TilerError(f"{placement.name}: route {route.net} has track {route.track}, not a whole track number")
-    via, half = rule("V1.a"), rule("V1.a") / 2
-    endcap = rule("V1.c1")
-    track_y = round(route.track * pitch, 4)
-    if not 0 < track_y < built.height:
-        raise TilerError(f"{placement.name}: track {route.track} of {route.net} lies outside the cell")
-    least_stub = rule("Mn.d") / ROUTE_WIDTH
+    track_y = _track_y(built, placement, route.net, route.track, tech)
+    half = rule("Vn.a") / 2
     xs, stubs = [], []
-    for tile_name, port in route.pins:
-        layer, (left, bottom, right, top) = _pin_box(built, placement, tile_name, port)
-        if layer not in ("Metal1", "Metal2"):
-            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is on {layer}, not Metal1 or Metal2")
-
-        # Grid line through the pin with room for a via, nearest its centre
-        margin = half + (rule("V1.c") if layer == "Metal1" else rule("Mn.c"))
-        centre = (left + right) / 2
-        lines = [k * pitch for k in range(math.ceil((left + margin) / pitch - 1e-6),
-                                          math.floor((right - margin) / pitch + 1e-6) + 1)]
-        if not lines:
-            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is crossed by no Metal2 track")
-        x = round(min(lines, key=lambda line: (abs(line - centre), line)), 4)
-        y = round((bottom + top) / 2, 4)
-        if layer == "Metal1":
-            if top - bottom < via + 2 * endcap - 1e-6:
-                raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
-            _rect(built, tech, "Via1", x - half, y - half, x + half, y + half)
-
-        # Metal2 stub with end caps, long enough for the area rule
-        low, high = min(y, track_y) - half - rule("Vn.c1"), max(y, track_y) + half + rule("Vn.c1")
-        if high - low < least_stub:
-            high = low + tech.snap(least_stub)
-        stubs.append((x - ROUTE_WIDTH / 2, low, x + ROUTE_WIDTH / 2, high))
-        _rect(built, tech, "Metal2", *stubs[-1])
-        _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+    for pin in route.pins:
+        x, stub = _stub(built, placement, route.net, pin, track_y, tech)
         xs.append(x)
+        stubs.append(stub)
 
     # Metal3 along the track
+    least = rule("Mn.d") / ROUTE_WIDTH
     left, right = min(xs) - half - rule("Vn.c1"), max(xs) + half + rule("Vn.c1")
-    if right - left < least_stub:
-        right = left + tech.snap(least_stub)
-    _rect(built, tech, "Metal3", left, track_y - ROUTE_WIDTH / 2, right, track_y + ROUTE_WIDTH / 2)
+    if right - left < least:
+        right = left + tech.snap(least)
+    trunk = (round(left, 4), round(track_y - ROUTE_WIDTH / 2, 4), round(right, 4), round(track_y + ROUTE_WIDTH / 2, 4))
+    _rect(built, tech, "Metal3", *trunk)
+    built.routes.append((route.net, {"Metal2": _region(tech, stubs), "Metal3": _region(tech, [trunk])}))
 
-    # Keep the drawn shapes for the spacing check
-    to = tech.to_dbu
-    metal2 = db.Region()
-    for box in stubs:
-        metal2.insert(db.Box(*[to(v) for v in box]))
-    metal3 = db.Region(db.Box(to(left), to(track_y - ROUTE_WIDTH / 2), to(right), to(track_y + ROUTE_WIDTH / 2)))
-    built.routes.append((route.net, {"Metal2": metal2, "Metal3": metal3}))
+
+def _rail(built, placement, rail, tech):
+    """A Metal4 rail across the cell, tapped from each pin through a Metal3 pad and a Via3."""
+    rule = tech.rule
+    if not rail.pins:
+        raise TilerError(f"{placement.name}: rail {rail.net} taps no pin")
+    track_y = _track_y(built, placement, rail.net, rail.track, tech)
+    low, high = round(track_y - rail.width / 2, 4), round(track_y + rail.width / 2, 4)
+    if rail.width < rule("Mn.a") - 1e-9 or not tech.on_grid(rail.width / 2):
+        raise TilerError(f"{placement.name}: rail {rail.net} is {rail.width} um wide, below Mn.a or off the grid")
+    if low < 0 or high > built.height:
+        raise TilerError(f"{placement.name}: rail {rail.net} on track {rail.track} leaves the cell")
+    half = rule("Vn.a") / 2
+    pad_half = max(half + rule("Vn.c1"), tech.snap(math.sqrt(rule("Mn.d")) / 2))
+    stubs, pads = [], []
+    for pin in rail.pins:
+        x, stub = _stub(built, placement, rail.net, pin, track_y, tech)
+        stubs.append(stub)
+        pads.append((round(x - pad_half, 4), round(track_y - pad_half, 4), round(x + pad_half, 4), round(track_y + pad_half, 4)))
+        _rect(built, tech, "Metal3", *pads[-1])
+        _rect(built, tech, "Via3", x - half, track_y - half, x + half, track_y + half)
+    _rect(built, tech, "Metal4", 0, low, built.width, high)
+    built.routes.append((rail.net, {"Metal2": _region(tech, stubs), "Metal3": _region(tech, pads)}))
+    built.rails[rail.net] = ("Metal4", (0.0, low, built.width, high))
 
 
 def _check_routes(built, placement, tech):
@@ -261,23 +322,32 @@ def _check_routes(built, placement, tech):
                                  f"{tech.rule('Mn.e')} um to another shape")
 
 
+def _check_rails(built, placement, tech):
+    """Rails of two nets keep the wide-metal space on Metal4."""
+    space = tech.rule("Mn.e")
+    rails = sorted(built.rails.items(), key=lambda item: item[1][1][1])
+    for (lower, (_, low_box)), (upper, (_, high_box)) in zip(rails, rails[1:]):
+        if high_box[1] - low_box[3] < space - 1e-6:
+            raise TilerError(f"{placement.name}: rails {lower} and {upper} are nearer than {space} um on Metal4")
+
+
 def _label(built, placement, tech):
-    """Each port named on its metal in the top cell."""
+    """Each port named on its metal in the top cell: on its rail if it has one, else on a tile pin or the ring."""
     for port in placement.ports:
-        found = None
+        found = built.rails.get(port)
         for tile in placement.tiles:
+            if found:
+                break
             for name, net in tile.nets.items():
                 if net == port and built.tiles[tile.name][2].pins_of(name):
                     found = _pin_box(built, placement, tile.name, name)
                     break
-            if found:
-                break
         if found is None and placement.ring and placement.ring.net == port:
-            pin = built.ring.pins_of("tie")[0]
-            found = (pin.layer, pin.box)
+            found = _pin_box(built, placement, RING, "tie")
         if found is None:
             raise TilerError(f"{placement.name}: port {port} has no pin shape to label")
         layer, (left, bottom, right, top) = found
         _rect(built, tech, layer, left, bottom, right, top, purpose="pin")
         text = db.Text(port, db.Trans(tech.to_dbu((left + right) / 2), tech.to_dbu((bottom + top) / 2)))
         built.cell.shapes(_layer(built, tech, layer, "pin")).insert(text)
+        built.labels.append((port, layer, (left, bottom, right, top)))

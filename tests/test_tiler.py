@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from doltile import tiler
-from doltile.placement import Group, Placement, PlacementError, Ring, Route, Tile
+from doltile.placement import Group, Placement, PlacementError, Rail, Ring, Route, Tile
 from doltile.primitives import MosUnit, Pair
 
 
@@ -178,4 +178,89 @@ def test_placement_group_takes_tile_roles(tech):
 def test_group_of_unknown_tile_refused(tech):
     placement = two_units(tech, groups=[Group("mirror", {"M1": "master", "M9": "out"})])
     with pytest.raises(tiler.TilerError, match="no tile named M9"):
+        tiler.build(placement)
+
+
+def gate_route_placement(tech, pins, track=2):
+    placement = two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"])
+    placement.tiles[0].nets["g"] = placement.tiles[1].nets["g"] = "gate"
+    placement.routes.append(Route("gate", pins, track=track))
+    return placement
+
+
+def metal2_columns(built, tech):
+    stubs = db.Region(built.cell.begin_shapes_rec(built.layout.layer(10, 0)))
+    return sorted(round(box.center().x * tech.dbu / tech.pitch, 6) for box in (polygon.bbox() for polygon in stubs.each())
+                  if box.width() == tech.to_dbu(tiler.ROUTE_WIDTH))
+
+
+def test_route_takes_given_metal2_column(tech):
+    free = metal2_columns(tiler.build(gate_route_placement(tech, [("M1", "g"), ("M2", "g")])), tech)
+    built = tiler.build(gate_route_placement(tech, [("M1", "g"), ("M2", "g", int(free[1]))]))
+    assert metal2_columns(built, tech) == free
+
+
+def test_route_column_off_the_pin_refused(tech):
+    placement = gate_route_placement(tech, [("M1", "g", 0), ("M2", "g")])
+    with pytest.raises(tiler.TilerError, match="does not cross pin M1.g"):
+        tiler.build(placement)
+
+
+def test_route_pin_of_three_fields_only(tech):
+    placement = gate_route_placement(tech, [("M1", "g", 2, 3), ("M2", "g")])
+    with pytest.raises(tiler.TilerError, match="not \\(tile, port\\)"):
+        tiler.build(placement)
+
+
+def railed(tech, rails):
+    placement = two_units(tech, ring=Ring("ptap", "vss"), ports=["M1_d", "M1_g", "M2_d", "M2_g", "vss"])
+    placement.rails = rails
+    return placement
+
+
+def test_rail_spans_the_cell_on_metal4(tech):
+    built = tiler.build(railed(tech, [Rail("vss", [("ring", "tie")], track=1)]))
+    metal4 = list(db.Region(built.cell.begin_shapes_rec(built.layout.layer(50, 0))).each())
+    assert len(metal4) == 1
+    box = metal4[0].bbox()
+    assert (box.left, box.right) == (0, tech.to_dbu(built.width))
+    assert box.height() == tech.to_dbu(0.96)
+    assert db.Region(built.cell.begin_shapes_rec(built.layout.layer(49, 0))).count() == 1
+    assert ("vss", "Metal4", (0.0, 0.0, built.width, 0.96)) in built.labels
+
+
+def test_rail_taps_every_pin(tech):
+    placement = railed(tech, [Rail("vss", [("ring", "tie"), ("M1", "s"), ("M2", "s")], track=1)])
+    for tile in placement.tiles:
+        tile.nets["s"] = "vss"
+    built = tiler.build(placement)
+    assert db.Region(built.cell.begin_shapes_rec(built.layout.layer(49, 0))).count() == 3
+
+
+def test_rail_to_wrong_net_refused(tech):
+    with pytest.raises(tiler.TilerError, match="on net M1_d"):
+        tiler.build(railed(tech, [Rail("vss", [("M1", "d")], track=1)]))
+
+
+def test_rail_outside_cell_refused(tech):
+    with pytest.raises(tiler.TilerError, match="leaves the cell"):
+        tiler.build(railed(tech, [Rail("vss", [("ring", "tie")], track=1, width=1.44)]))
+
+
+def test_rails_too_near_refused(tech):
+    placement = railed(tech, [Rail("vss", [("ring", "tie")], track=1), Rail("M1_d", [("M1", "d")], track=3)])
+    with pytest.raises(tiler.TilerError, match="nearer than"):
+        tiler.build(placement)
+
+
+def test_rails_of_two_nets_at_their_space_accepted(tech):
+    # 1.44 um apart, 0.96 um wide: the rails keep 0.48 um between them
+    placement = railed(tech, [Rail("vss", [("ring", "tie")], track=1), Rail("M1_d", [("M1", "d")], track=4)])
+    tiler.build(placement)
+
+
+def test_rail_to_missing_ring_refused(tech):
+    placement = two_units(tech)
+    placement.rails = [Rail("vss", [("ring", "tie")], track=1)]
+    with pytest.raises(tiler.TilerError, match="on net None"):
         tiler.build(placement)
