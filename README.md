@@ -66,9 +66,25 @@ Tiles sit on a grid of 0.48 um, which is also the pitch of the Metal2 (vertical)
 and Metal3 (horizontal) routing tracks. Every tile's width and height are whole
 pitches, and the tiler refuses a tile placed off the grid, tiles that overlap,
 and metal that meets across a tile edge unless it is a pin of one net on both
-sides. A route runs on Metal2 from each pin to its assigned Metal3 track and
-along that track. The tiler refuses a route that touches another net or comes
-nearer to it than the Metal2 and Metal3 space.
+sides.
+
+Tracks are numbered in pitches from the bottom edge (Metal3) and the left edge
+(Metal2) of the cell, guard ring included. A route runs on Metal2 from each pin
+to its Metal3 track and along that track. Its Metal2 track is the one given
+with the pin, or else the grid line nearest the pin's centre. The supplies run
+on Metal4 rails across the whole cell, 0.96 um wide by default, and each pin
+of the rail's net is tapped by a Metal2 stub and a Via2 and Via3 stack. The
+tile name `ring` stands for the guard ring. Metal5 and TopMetal1 are kept for
+the cap_cmim plates.
+
+The tiler refuses a route that touches another net or comes nearer to it than
+the Metal2 and Metal3 space, a Metal2 track that does not cross its pin with
+room for a via, and rails of two nets nearer than the wide-metal space.
+
+Every built cell also gets a LEF abstract in `build/lef`: its size, each port on
+the metal where it is labelled (the rail, where the port has one) and every
+other metal shape as an obstruction. `signoff run` checks the abstracts against
+the layouts.
 
 ## Cells
 
