@@ -237,6 +237,11 @@ def _stub(built, placement, net, pin, track_y, tech):
             raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
         _rect(built, tech, "Via1", x - half, y - half, x + half, y + half)
 
+    # Via2 straight onto a Metal2 pin that the track crosses
+    if layer == "Metal2" and bottom + rule("Vn.c") - 1e-6 <= track_y - half and track_y + half <= top - rule("Vn.c") + 1e-6:
+        _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+        return x, (round(x - half, 4), round(track_y - half, 4), round(x + half, 4), round(track_y + half, 4))
+
     # Stub with end caps, long enough for the area rule
     least = rule("Mn.d") / ROUTE_WIDTH
     low, high = min(y, track_y) - half - rule("Vn.c1"), max(y, track_y) + half + rule("Vn.c1")

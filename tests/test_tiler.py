@@ -264,3 +264,28 @@ def test_rail_to_missing_ring_refused(tech):
     placement.rails = [Rail("vss", [("ring", "tie")], track=1)]
     with pytest.raises(tiler.TilerError, match="on net None"):
         tiler.build(placement)
+
+
+def test_track_over_a_bus_takes_it_with_a_via_alone(tech):
+    # The drain bus da lies on a track, so no Metal2 stub crosses the other buses
+    pair = Pair("nmos", w=4.0, l=0.13, nf=1)
+    drawn = pair.draw(db.Layout())
+    (bus,) = drawn.pins_of("da")
+    track = round((bus.box[1] + bus.box[3]) / 2 / tech.pitch, 6)
+    assert track == int(track)
+    unit = MosUnit("nmos", w=2.0, l=0.13, nf=2)
+    placement = Placement("p", sorted(set(PAIR_NETS.values()) | {"u_g"}),
+                          [Tile("P", pair, 0, 0, dict(PAIR_NETS)),
+                           Tile("U", unit, drawn.width, 0, {"d": "da", "g": "u_g", "s": "vss", "b": "vss"})],
+                          routes=[Route("da", [("P", "da"), ("U", "d")], track=int(track))])
+    built = tiler.build(placement)
+    assert db.Region(built.cell.begin_shapes_rec(built.layout.layer(29, 0))).count() == 2
+
+
+def test_every_pair_bus_lies_on_a_track(tech):
+    for w, nf in ((4.0, 1), (22.0, 5), (3.0, 2)):
+        drawn = Pair("nmos", w=w, l=0.13, nf=nf).draw(db.Layout())
+        for pin in drawn.pins:
+            if pin.layer == "Metal2":
+                centre = (pin.box[1] + pin.box[3]) / 2 / tech.pitch
+                assert centre == pytest.approx(round(centre)), (w, nf, pin.port)

@@ -20,7 +20,7 @@ class MosUnit(Primitive):
     ports = ("d", "g", "s", "b")
 
     def __init__(self, kind, w, l, nf=1, source_strap=0.34, drain_strap=0.34,
-                 gate_extend=0.0, tied=False, tech=None):
+                 gate_extend=0.0, tied=False, lift=0.0, drain_lift=0.0, tech=None):
         super().__init__(tech)
         self.params = {key: value for key, value in locals().items() if key not in ("self", "tech", "__class__")}
         self.require(kind in MODELS, f"kind '{kind}' is not nmos or pmos")
@@ -29,6 +29,9 @@ class MosUnit(Primitive):
         self.source_strap, self.drain_strap = float(source_strap), float(drain_strap)
         self.gate_extend = float(gate_extend)
         self.tied = tied
+        self.lift, self.drain_lift = float(lift), float(drain_lift)
+        self.require(min(self.lift, self.drain_lift) >= 0 and self.tech.on_grid(self.lift)
+                     and self.tech.on_grid(self.drain_lift), "lifts must be positive and on the grid")
 
         rule = self.tech.rule
         self.finger = round(self.w / nf, 6)
@@ -54,6 +57,8 @@ class MosUnit(Primitive):
         straps = ""
         if (self.source_strap, self.drain_strap, self.gate_extend) != (0.34, 0.34, 0.0):
             straps = f"_s{fmt(self.source_strap)}_d{fmt(self.drain_strap)}_g{fmt(self.gate_extend)}"
+        if self.lift or self.drain_lift:
+            straps += f"_y{fmt(self.lift)}_{fmt(self.drain_lift)}"
         return f"{self.kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}{straps}{tail}"
 
     def fragment(self):
@@ -69,15 +74,13 @@ class MosUnit(Primitive):
         pitch = self.l + rule("Cnt.a") + 2 * rule("Cnt.f")
         return [round(edge + i * pitch, 4) for i in range(self.nf + 1)], pitch
 
-    def _draw(self, canvas):
+    def stack(self):
+        """Heights of the contacts, straps, poly and gate strip, and the shift that places them in the cell."""
         rule = self.tech.rule
         cut, cut_space = rule("Cnt.a"), rule("Cnt.b")
         metal_space = rule("M1.e")
         endcap = rule("M1.c1")
-        half = cut / 2
         finger = self.finger
-        columns, pitch = self.columns()
-        active_right = columns[-1] + half + rule("Cnt.c")
 
         # Contact column span, centred on the finger
         count = max(1, int(math.floor((finger - 2 * rule("Cnt.c") + cut_space) / (cut + cut_space) + 1e-9)))
@@ -88,11 +91,34 @@ class MosUnit(Primitive):
         # Vertical stack
         source_top = round(cut_low - endcap - metal_space, 4)
         source_bottom = round(source_top - self.source_strap, 4)
-        drain_bottom = round(cut_high + endcap + metal_space, 4)
+        drain_bottom = round(cut_high + endcap + metal_space + self.drain_lift, 4)
         drain_top = round(drain_bottom + self.drain_strap, 4)
         poly_low = round(finger + rule("Gat.c"), 4)
         poly_high = round(poly_low + cut + 2 * rule("Cnt.d"), 4)
         gate_top = round(max(drain_top, poly_high + endcap) + self.gate_extend, 4)
+
+        bottom_edge = min(source_bottom, -rule("Gat.c"))
+        shift_y = round(self.tech.snap(rule("M1.e") - bottom_edge) + self.lift, 4)
+        return {"count": count, "cut_low": cut_low, "cut_high": cut_high,
+                "source_bottom": source_bottom, "source_top": source_top,
+                "drain_bottom": drain_bottom, "drain_top": drain_top,
+                "poly_low": poly_low, "poly_high": poly_high, "gate_top": gate_top, "shift_y": shift_y}
+
+    def _draw(self, canvas):
+        rule = self.tech.rule
+        cut, cut_space = rule("Cnt.a"), rule("Cnt.b")
+        metal_space = rule("M1.e")
+        endcap = rule("M1.c1")
+        half = cut / 2
+        finger = self.finger
+        columns, pitch = self.columns()
+        active_right = columns[-1] + half + rule("Cnt.c")
+
+        stack = self.stack()
+        count, cut_low, cut_high = stack["count"], stack["cut_low"], stack["cut_high"]
+        source_top, source_bottom = stack["source_top"], stack["source_bottom"]
+        drain_bottom, drain_top = stack["drain_bottom"], stack["drain_top"]
+        poly_low, poly_high, gate_top = stack["poly_low"], stack["poly_high"], stack["gate_top"]
 
         # Gate strip left of the Activ, clear of the first column and of the Activ
         gate_right = round(min(columns[0] - half - metal_space, -rule("Cnt.e")), 4)
@@ -105,8 +131,7 @@ class MosUnit(Primitive):
         left_edge = gate_centre - half - rule("Cnt.d")
         lines = max(1, math.ceil(round((margin - left_edge + gate_centre) / self.tech.pitch, 6)))
         shift_x = lines * self.tech.pitch - gate_centre
-        bottom_edge = min(source_bottom, -rule("Gat.c"))
-        shift_y = self.tech.snap(margin - bottom_edge)
+        shift_y = stack["shift_y"]
 
         def x(value):
             return round(value + shift_x, 4)

@@ -34,10 +34,16 @@ class Pair(Primitive):
         self.require(self.tech.on_grid(self.unit_w), f"w / units = {self.unit_w} um is off the grid")
         pitch = self.tech.pitch
         strap = round(pitch + self.tech.rule("V1.a") + 2 * self.tech.rule("V1.c1"), 4)
-        self.unit = MosUnit(kind, self.unit_w, self.l, nf, source_strap=strap, drain_strap=strap,
-                            gate_extend=round(2 * pitch, 4), tech=self.tech)
-        self.dummy = MosUnit(kind, self.unit_w, self.l, nf, source_strap=strap, drain_strap=strap,
-                             gate_extend=round(2 * pitch, 4), tied=True, tech=self.tech)
+        shape = dict(source_strap=strap, drain_strap=strap, gate_extend=round(2 * pitch, 4), tech=self.tech)
+
+        # Lift the unit and its drain strap so that every bus lies on a Metal3 track
+        stack = MosUnit(kind, self.unit_w, self.l, nf, **shape).stack()
+        source_mid = stack["shift_y"] + (stack["source_bottom"] + stack["source_top"]) / 2
+        drain_rise = (stack["drain_bottom"] + stack["drain_top"] - stack["source_bottom"] - stack["source_top"]) / 2
+        lift = round((pitch / 2 - source_mid) % pitch, 4)
+        drain_lift = round(-drain_rise % pitch, 4)
+        self.unit = MosUnit(kind, self.unit_w, self.l, nf, lift=lift, drain_lift=drain_lift, **shape)
+        self.dummy = MosUnit(kind, self.unit_w, self.l, nf, tied=True, lift=lift, drain_lift=drain_lift, **shape)
 
     @property
     def name(self):
