@@ -1,12 +1,15 @@
 # VGA cells signed off on their own
 
 from doltile.placement import Placement, Ring, Tile
-from doltile.primitives import MosUnit, Pair
+from doltile.primitives import CapArray, MosUnit, Pair
 
 # Input pair of a gain stage: 22 um a side at minimum length
 PAIR_W = 22.0
 PAIR_L = 0.13
 PAIR_FINGERS = 5
+
+# MIM unit of the coupling and decoupling capacitors, 0.2499 pF at tt
+CAP_UNIT = 12.855
 
 
 def nmos_unit():
@@ -30,4 +33,21 @@ def nmos_pair():
                      [Tile("XP", pair, 0, 0, nets)], ring=Ring("ptap", "vss"))
 
 
-CELLS = [nmos_unit, pmos_unit, nmos_pair]
+def cap_couple():
+    """Interstage coupling of 1 pF.
+
+    Port b is the bottom plate and goes to the driving stage's output, whose
+    load budget counts the plate's capacitance to substrate. Port a is the
+    top plate and goes to the next stage's gate.
+    """
+    array = CapArray(w=CAP_UNIT, l=CAP_UNIT, columns=2, rows=2)
+    return Placement("cap_couple", ["a", "b"], [Tile("C1", array, 0, 0, {"top": "a", "bottom": "b"})])
+
+
+def cap_decouple():
+    """Decoupling of the termination's centre tap, 4 pF, bottom plate on vss."""
+    array = CapArray(w=CAP_UNIT, l=CAP_UNIT, columns=4, rows=4)
+    return Placement("cap_decouple", ["ct", "vss"], [Tile("C1", array, 0, 0, {"top": "ct", "bottom": "vss"})])
+
+
+CELLS = [nmos_unit, pmos_unit, nmos_pair, cap_couple, cap_decouple]

@@ -1,8 +1,9 @@
 # Primitives
 
 from .base import Canvas, Device, Drawn, Fragment, Pin, Primitive, PrimitiveError
+from .capacitor import CapArray
 from .mos import MosUnit
 from .pair import Pair
 from .ring import GuardRing
 
-GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing}
+GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing, "CapArray": CapArray}

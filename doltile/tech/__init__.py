@@ -55,6 +55,21 @@ RULES_USED = {
     "NW.f": "NWell space to substrate tie in P+Activ",
     "LU.a": "largest space from P+Activ in NWell to an NWell tie",
     "LU.b": "largest space from N+Activ in PWell to a substrate tie",
+    "Mn.f": "Metal2 to Metal5 space where one line is wider than 10 um over a run of 10 um",
+    "Vn.b1": "Via2 to Via4 space in an array of more than 3 by 3 cuts",
+    "TV1.a": "TopVia1 size, also used for Vmim",
+    "TV1.b": "TopVia1 space",
+    "TV1.c": "Metal5 enclosure of TopVia1",
+    "TV1.d": "TopMetal1 enclosure of TopVia1 and Vmim",
+    "TM1.a": "TopMetal1 width",
+    "TM1.b": "TopMetal1 space",
+    # The kit's deck spells the MIM rules (MIM.a to MIM.g) as Mim
+    "Mim.a": "MIM width",
+    "Mim.b": "MIM space",
+    "Mim.c": "Metal5 enclosure of MIM",
+    "Mim.d": "MIM enclosure of TopVia1 and Vmim",
+    "Mim.f": "least MIM area of one device, in um2",
+    "Mim.g": "largest MIM area of one device, in um2",
 }
 
 

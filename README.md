@@ -81,6 +81,8 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `nmos_unit` | sg13_lv_nmos, 4 um, L 0.13 um, 4 fingers, in a ptap ring | d, g, s, vss |
 | `pmos_unit` | sg13_lv_pmos, 4 um, L 0.13 um, 4 fingers, in an ntap ring on its n-well | d, g, s, vdd |
 | `nmos_pair` | input pair, 22 um a side at L 0.13 um in two units of 5 fingers, ABBA with a dummy at each end, split sources, in a ptap ring | inp, inn, outp, outn, sp, sn, vss |
+| `cap_couple` | interstage coupling, 1.000 pF at tt, 2 × 2 cap_cmim units of 12.855 um on shared plates, 32.16 × 28.32 um | a (top plate, next gate), b (bottom plate, driving output) |
+| `cap_decouple` | centre-tap decoupling of the input termination, 4.00 pF at tt, 4 × 4 cap_cmim units of 12.855 um, 59.04 × 55.20 um | ct (top plate), vss (bottom plate) |
 
 Every transistor cell signed off alone carries its ties within 20 um of every
 finger, because the latch-up rules LU.a and LU.b flag any device farther from a
