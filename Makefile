@@ -9,7 +9,7 @@ LOCK ?= ../shared/lock
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all views test check signoff pending lock tools clean
+.PHONY: all views test check check-layout signoff pending lock tools clean
 
 all: views
 
@@ -26,8 +26,14 @@ views: $(VENV)/installed
 test: $(VENV)/installed
 	$(PY) -m pytest tests
 
+# Symmetry and guard-ring checks on what build/ holds now
+check-layout: $(VENV)/installed
+	$(PY) -m doltile.checks --build build
+
+# Run sign-off even when the layout checks fail, so that one run shows both
 check: tools test views
-	@status=0; signoff run $(CONFIG) || status=$$?; \
+	@status=0; $(MAKE) --no-print-directory check-layout || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 signoff:

@@ -22,8 +22,8 @@ The kit is found under `$PDK_ROOT`, which defaults to `/opt/pdk`.
 `make` installs the Python packages into `.venv` and builds every GDS, SPICE
 netlist and placement into `build/`, then prints a summary of the cells.
 `make check` runs the unit tests, builds every view again from source, runs
-`signoff run signoff/vga.toml` on what it has just built, and prints the
-pending list. CI runs `.ci/run`, which calls `make check`.
+the project's layout checks and `signoff run signoff/vga.toml` on what it has
+just built, and prints the pending list. CI runs `.ci/run`, which calls `make check`.
 
 ### Tools
 
@@ -53,6 +53,7 @@ the code imports are installed.
 | `doltile/placement.py` | tiles, routes and rings of a placement, and their plain data |
 | `doltile/tiler.py` | draws a placement: tiles on the grid, a ring, routes on Metal2 and Metal3 tracks, port labels |
 | `doltile/netlister.py` | SPICE of a placement from its netlist fragments |
+| `doltile/checks` | the common-centroid symmetry check and the guard-ring enclosure check |
 | `doltile/build.py` | builds every cell of a block into `build/gds`, `build/spice` and `build/placement` |
 | `designs/vga` | the amplifier's cells |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
@@ -85,6 +86,50 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 Every transistor cell signed off alone carries its ties within 20 um of every
 finger, because the latch-up rules LU.a and LU.b flag any device farther from a
 tie. Bare finger cells are never listed alone.
+
+## Layout checks
+
+Two checks of the project's own cover what the sign-off does not judge: the
+symmetry of every common-centroid group and the guard ring around every
+transistor. You run both on the cells in `build/` with
+
+    make check-layout
+
+It names each cell as it goes, prints a table for each check with its worst
+entry, and prints a `FAIL:` line for every problem. It exits non-zero when a
+check fails or cannot read its input (a missing folder or file, an empty or
+garbled file, a group that lacks a field). `make check` runs it before the
+sign-off, and the faults `off_centroid` and `no_guard_ring` in
+`signoff/vga.toml` must be caught by it.
+
+| Check | Reads | Holds | Limit |
+| --- | --- | --- | --- |
+| symmetry | `build/placement/*.json` | every device centroid of a group lies on the group centroid, and every unit has a unit of the same role at its mirror image about the vertical axis through that centroid | 0.005 um, the kit's manufacturing grid |
+| guard ring | `build/gds/*.gds`, and `build/spice/*.spice` for the devices to expect | every NMOS lies in a closed ptap ring on vss and every PMOS in a closed ntap ring on vdd, no farther from the ring than the latch-up rule allows | LU.b for NMOS and LU.a for PMOS, 20 um each |
+
+### Symmetry
+
+A group is either a primitive drawn as a common-centroid array (the pair) or a
+set of whole tiles that a placement names, and its units carry the device
+they belong to. The group centroid is the mean of the device centroids, so a
+device of one unit weighs as much as a device of eight. Dummies must be
+mirror-symmetric too, but they do not count towards a centroid. A group with
+fewer than two devices fails, and so does a placement whose common-centroid
+tile has no group in its data.
+
+### Guard ring
+
+A device is Activ crossed by GatPoly, either n+ outside NWell (NMOS) or p+
+under pSD inside NWell (PMOS), and a gate on any other diffusion fails. A ptap
+ring is p+ tie Activ outside NWell and an ntap ring is n+ tie Activ inside
+NWell, each contacted to Metal1. A ring is closed when its
+merged Activ has a hole that contains the whole device, and the devices in one
+hole form a group. The ring's net is traced from the tie through Cont, the
+metals and the vias to a port label in the top cell. The distance runs from
+the farthest point of the group's Activ to the ring, because the latch-up
+rules count any part of the diffusion. It is found to within 0.0005 um and
+rounded up, so a device less than 0.0005 um inside the limit can still fail.
+A layout with no MOS device passes only when its netlist has none either.
 
 ## Status
 
