@@ -77,7 +77,8 @@ def check_group(cell, name, units, tolerance):
     result.devices = devices
     if len(devices) < 2:
         found = ", ".join(devices) or "none"
-        result.problems.append(f"{cell}: group {name} has {len(devices)} device ({found}), "
+        plural = "" if len(devices) == 1 else "s"
+        result.problems.append(f"{cell}: group {name} has {len(devices)} device{plural} ({found}), "
                                "and a common-centroid group needs at least two")
         return result
 
