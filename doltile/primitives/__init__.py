@@ -3,6 +3,8 @@
 from .base import Canvas, Device, Drawn, Fragment, Pin, Primitive, PrimitiveError
 from .mos import MosUnit
 from .pair import Pair
+from .resistor import Resistor, ResistorArray
 from .ring import GuardRing
 
-GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing}
+GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing,
+              "Resistor": Resistor, "ResistorArray": ResistorArray}
