@@ -1,7 +1,10 @@
 # VGA cells signed off on their own
 
-from doltile.placement import Placement, Ring, Tile
-from doltile.primitives import MosUnit, Pair
+import klayout.db as db
+
+from doltile import tech as techmod
+from doltile.placement import Placement, Ring, Route, Tile
+from doltile.primitives import GuardRing, MosUnit, Pair, Resistor, ResistorArray
 
 # Input pair of a gain stage: 22 um a side at minimum length
 PAIR_W = 22.0
@@ -30,4 +33,53 @@ def nmos_pair():
                      [Tile("XP", pair, 0, 0, nets)], ring=Ring("ptap", "vss"))
 
 
-CELLS = [nmos_unit, pmos_unit, nmos_pair]
+# Resistor sizes, with their values at res_typ and 27 C from studies/resistors
+# (the kit's ngspice models):
+#   load      rppd w 2 um, two segments of l 1.005 um in series      329.7 ohm
+#   term      rppd w 6 um, one segment of l 0.885 um                  49.94 ohm
+#   bias      rhigh w 0.5 um, ten segments of l 9.165 um in series   300.0 kohm
+LOAD_W, LOAD_L, LOAD_SEGMENTS = 2.0, 1.005, 2
+TERM_W, TERM_L = 6.0, 0.885
+BIAS_W, BIAS_L, BIAS_SEGMENTS = 0.5, 9.165, 10
+
+
+def track_through(tile, port, ring):
+    """Metal3 track nearest the middle of a tile's pin, once the ring is around it."""
+    drawn = tile.primitive.draw(db.Layout())
+    (pin, *_) = drawn.pins_of(port)
+    band = GuardRing(ring.kind, drawn.width, drawn.height).band
+    middle = band + tile.y + (pin.box[1] + pin.box[3]) / 2
+    return round(middle / techmod.Tech.pitch)
+
+
+def rppd_array():
+    # Loads a (a1 to a2) and b (b1 to b2) of one stage, interleaved ABBA between dummies
+    array = ResistorArray("rppd", w=LOAD_W, l=LOAD_L, segments=LOAD_SEGMENTS)
+    nets = {"a1": "a1", "a2": "a2", "b1": "b1", "b2": "b2", "sub": "vss"}
+    return Placement("rppd_array", ["a1", "a2", "b1", "b2", "vss"],
+                     [Tile("XR", array, 0, 0, nets)], ring=Ring("ptap", "vss"))
+
+
+def term_res():
+    # Two 50 ohm halves from inp and inn to the centre tap, which is joined on Metal3
+    half = Resistor("rppd", w=TERM_W, l=TERM_L)
+    ring = Ring("ptap", "vss")
+    width = half.draw(db.Layout()).width
+    tiles = [Tile("RP", half, 0, 0, {"plus": "inp", "minus": "ctap", "sub": "vss"}),
+             Tile("RN", half, width, 0, {"plus": "inn", "minus": "ctap", "sub": "vss"})]
+    route = Route("ctap", [("RP", "minus"), ("RN", "minus")], track_through(tiles[0], "minus", ring))
+    return Placement("term_res", ["inp", "inn", "ctap", "vss"], tiles, [route], ring=ring)
+
+
+def bias_res():
+    # Gate bias of one stage input: gp and gn each reach vb through 300 kohm of rhigh
+    half = Resistor("rhigh", w=BIAS_W, l=BIAS_L, segments=BIAS_SEGMENTS)
+    ring = Ring("ptap", "vss")
+    width = half.draw(db.Layout()).width
+    tiles = [Tile("RP", half, 0, 0, {"plus": "gp", "minus": "vb", "sub": "vss"}),
+             Tile("RN", half, width, 0, {"plus": "vb", "minus": "gn", "sub": "vss"})]
+    route = Route("vb", [("RP", "minus"), ("RN", "plus")], track_through(tiles[0], "minus", ring))
+    return Placement("bias_res", ["gp", "gn", "vb", "vss"], tiles, [route], ring=ring)
+
+
+CELLS = [nmos_unit, pmos_unit, nmos_pair, rppd_array, term_res, bias_res]

@@ -81,6 +81,12 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `nmos_unit` | sg13_lv_nmos, 4 um, L 0.13 um, 4 fingers, in a ptap ring | d, g, s, vss |
 | `pmos_unit` | sg13_lv_pmos, 4 um, L 0.13 um, 4 fingers, in an ntap ring on its n-well | d, g, s, vdd |
 | `nmos_pair` | input pair, 22 um a side at L 0.13 um in two units of 5 fingers, ABBA with a dummy at each end, split sources, in a ptap ring | inp, inn, outp, outn, sp, sn, vss |
+| `rppd_array` | the two load resistors of a gain stage, 329.7 ohm each (rppd, w 2 um, two segments of l 1.005 um in series), ABBA with a tied dummy at each end, in a ptap ring | a1, a2 (load a), b1, b2 (load b), vss |
+| `term_res` | input termination, two 49.9 ohm rppd halves (w 6 um, l 0.885 um) from inp and inn to the centre tap, in a ptap ring | inp, inn, ctap, vss |
+| `bias_res` | gate bias of one stage input, two 300 kohm rhigh resistors (w 0.5 um, ten segments of l 9.165 um in series) from gp and gn to vb, in a ptap ring | gp, gn, vb, vss |
+
+The resistor values are those of the kit's models at res_typ and 27 C, from
+the runs in `studies/resistors`.
 
 Every transistor cell signed off alone carries its ties within 20 um of every
 finger, because the latch-up rules LU.a and LU.b flag any device farther from a
