@@ -4,6 +4,8 @@ from .base import Canvas, Device, Drawn, Fragment, Pin, Primitive, PrimitiveErro
 from .capacitor import CapArray
 from .mos import MosUnit
 from .pair import Pair
+from .resistor import Resistor, ResistorArray
 from .ring import GuardRing
 
-GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing, "CapArray": CapArray}
+GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing, "CapArray": CapArray,
+              "Resistor": Resistor, "ResistorArray": ResistorArray}

@@ -100,6 +100,12 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `nmos_pair` | input pair, 22 um a side at L 0.13 um in two units of 5 fingers, ABBA with a dummy at each end, split sources, in a ptap ring | inp, inn, outp, outn, sp, sn, vss |
 | `cap_couple` | interstage coupling, 1.000 pF at tt, 2 × 2 cap_cmim units of 12.855 um on shared plates, 32.16 × 28.32 um | a (top plate, next gate), b (bottom plate, driving output) |
 | `cap_decouple` | centre-tap decoupling of the input termination, 4.00 pF at tt, 4 × 4 cap_cmim units of 12.855 um, 59.04 × 55.20 um | ct (top plate), vss (bottom plate) |
+| `rppd_array` | the two load resistors of a gain stage, 329.7 ohm each (rppd, w 2 um, two segments of l 1.005 um in series), ABBA with a tied dummy at each end, in a ptap ring | a1, a2 (load a), b1, b2 (load b), vss |
+| `term_res` | input termination, two 49.9 ohm rppd halves (w 6 um, l 0.885 um) from inp and inn to the centre tap, in a ptap ring | inp, inn, ctap, vss |
+| `bias_res` | gate bias of one stage input, two 300 kohm rhigh resistors (w 0.5 um, ten segments of l 9.165 um in series) from gp and gn to vb, in a ptap ring | gp, gn, vb, vss |
+
+The resistor values are those of the kit's models at res_typ and 27 C, from
+the runs in `studies/resistors`.
 
 Every transistor cell signed off alone carries its ties within 20 um of every
 finger, because the latch-up rules LU.a and LU.b flag any device farther from a
