@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from doltile import tech as techmod
-from doltile.placement import Placement, Ring, Route, Tile
+from doltile.placement import Placement, Rail, Ring, Route, Tile
 from doltile.primitives import CapArray, GuardRing, MosUnit, Pair, Resistor, ResistorArray
 
 # Input pair of a gain stage: 22 um a side at minimum length
@@ -102,4 +102,30 @@ def bias_res():
     return Placement("bias_res", ["gp", "gn", "vb", "vss"], tiles, [route], ring=ring)
 
 
-CELLS = [nmos_unit, pmos_unit, nmos_pair, rppd_array, term_res, bias_res, cap_couple, cap_decouple]
+def test_row():
+    """A pair with its loads and one coupling capacitor, joined on tracks.
+
+    The drain buses lie on tracks 10 and 11, so outn and outp leave the pair
+    on Metal3 and reach the loads and the capacitor's bottom plate by Metal2
+    stubs to the right of the pair. The capacitor sits above the pair, clear
+    of the Metal4 rails, which run under the pair and the loads only. The
+    loads' dummy tie on their left edge is taken to the vss rail, because
+    that edge abuts the pair, not the ring.
+    """
+    pair = Pair("nmos", w=PAIR_W, l=PAIR_L, nf=PAIR_FINGERS, units=2)
+    loads = ResistorArray("rppd", w=LOAD_W, l=LOAD_L, segments=LOAD_SEGMENTS)
+    cap = CapArray(w=CAP_UNIT, l=CAP_UNIT, columns=2, rows=2)
+    pair_size = pair.draw(db.Layout())
+    tiles = [
+        Tile("XP", pair, 0, 0, {"da": "outn", "db": "outp", "ga": "inp", "gb": "inn", "sa": "sp", "sb": "sn", "b": "vss"}),
+        Tile("XR", loads, pair_size.width, 0, {"a1": "outn", "a2": "vdd", "b1": "outp", "b2": "vdd", "sub": "vss"}),
+        Tile("XC", cap, 0, pair_size.height, {"top": "cp", "bottom": "outp"}),
+    ]
+    routes = [Route("outn", [("XP", "da"), ("XR", "a1")], track=10),
+              Route("outp", [("XP", "db"), ("XR", "b1"), ("XC", "bottom")], track=11)]
+    rails = [Rail("vss", [("ring", "tie"), ("XR", "sub")], track=1), Rail("vdd", [("XR", "a2"), ("XR", "b2")], track=4)]
+    return Placement("test_row", ["inp", "inn", "outp", "outn", "sp", "sn", "cp", "vdd", "vss"],
+                     tiles, routes, ring=Ring("ptap", "vss"), rails=rails)
+
+
+CELLS = [nmos_unit, pmos_unit, nmos_pair, rppd_array, term_res, bias_res, cap_couple, cap_decouple, test_row]

@@ -186,17 +186,20 @@ class SegmentRow(Primitive):
                 else:
                     canvas.rect("Metal1", x, pad[1], x + w, high)
 
-        # Ties out to the nearer tile edge
+        # Ties out to the nearer tile edge, both heads joined along it so that
+        # a route or rail to either head ties the dummy where no ring abuts
         tie_pins = []
         for column in self.ties:
-            for side in ("bottom", "top"):
-                pad = self.pad(column, side)
-                if self.column(column) < self.width / 2:
-                    box = (0.0, pad[1], pad[2], pad[3])
-                else:
-                    box = (pad[0], pad[1], self.width, pad[3])
+            bottom, top = self.pad(column, "bottom"), self.pad(column, "top")
+            if self.column(column) < self.width / 2:
+                edge = (0.0, bottom[1], self.column(column), top[3])
+                heads = [(0.0, pad[1], pad[2], pad[3]) for pad in (bottom, top)]
+            else:
+                edge = (round(self.column(column) + w, 4), bottom[1], self.width, top[3])
+                heads = [(pad[0], pad[1], self.width, pad[3]) for pad in (bottom, top)]
+            for box in heads + [edge]:
                 canvas.rect("Metal1", *box)
-                tie_pins.append(box)
+            tie_pins += heads
         return tie_pins
 
     def centre(self, index):
@@ -258,7 +261,7 @@ class ResistorArray(SegmentRow):
     Each resistor is `segments` equal segments in series, in the order
     ABBA repeated, so both share one centroid. Both chains start and end at
     the bottom pads (a1, a2, b1, b2). The dummies' heads are tied to sub with
-    Metal1 brought out to the left and right tile edges.
+    Metal1 brought out to a strip along the left and right tile edges.
     """
 
     prefix = "resistor array"
