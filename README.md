@@ -49,12 +49,13 @@ the code imports are installed.
 | Path | Contents |
 | --- | --- |
 | `doltile/tech` | layer numbers read from the kit's KLayout layer file, rule values read from the kit's DRC deck, by rule name |
-| `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, guard rings |
-| `doltile/placement.py` | tiles, routes and rings of a placement, and their plain data |
-| `doltile/tiler.py` | draws a placement: tiles on the grid, a ring, routes on Metal2 and Metal3 tracks, port labels |
+| `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, rppd and rhigh resistors and the matched load array, cap_cmim array, guard rings |
+| `doltile/placement.py` | tiles, routes, rails, rings and common-centroid groups of a placement, and their plain data |
+| `doltile/tiler.py` | draws a placement: tiles on the grid, a ring, routes on Metal2 and Metal3 tracks, Metal4 rails, port labels |
+| `doltile/lef.py` | the LEF abstract of a built placement |
 | `doltile/netlister.py` | SPICE of a placement from its netlist fragments |
 | `doltile/checks` | the common-centroid symmetry check and the guard-ring enclosure check |
-| `doltile/build.py` | builds every cell of a block into `build/gds`, `build/spice` and `build/placement` |
+| `doltile/build.py` | builds every cell of a block into `build/gds`, `build/spice`, `build/placement` and `build/lef` |
 | `designs/vga` | the amplifier's cells |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `tests/` | unit tests; `tests/cases` holds inputs written for them |
@@ -104,8 +105,15 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `term_res` | input termination, two 49.9 ohm rppd halves (w 6 um, l 0.885 um) from inp and inn to the centre tap, in a ptap ring | inp, inn, ctap, vss |
 | `bias_res` | gate bias of one stage input, two 300 kohm rhigh resistors (w 0.5 um, ten segments of l 9.165 um in series) from gp and gn to vb, in a ptap ring | gp, gn, vb, vss |
 
+| `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 10 and 11 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
+
 The resistor values are those of the kit's models at res_typ and 27 C, from
-the runs in `studies/resistors`.
+the runs in `studies/resistors`. The capacitor values are those of the kit's
+model at the typical corner, from the runs in `studies/capacitors`.
+
+The test row shows that routes and rails join what the placement says. Its
+LVS matches 16 devices and 9 ports, and a copy of its netlist with the
+capacitor's bottom plate moved from outp to outn fails LVS.
 
 Every transistor cell signed off alone carries its ties within 20 um of every
 finger, because the latch-up rules LU.a and LU.b flag any device farther from a
