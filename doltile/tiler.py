@@ -140,7 +140,8 @@ def _check_abutment(placement, drawn, layout, tech):
     """Metal that meets across a tile edge must be pins of one net on both sides."""
     tiles = {tile.name: tile for tile in placement.tiles}
     names = list(drawn)
-    for layer_name, space in (("Metal1", "M1.e"), ("Metal2", "Mn.e"), ("Metal3", "Mn.e")):
+    for layer_name, space in (("Metal1", "M1.e"), ("Metal2", "Mn.e"), ("Metal3", "Mn.e"), ("Metal4", "Mn.e"),
+                              ("Metal5", "Mn.e"), ("TopMetal1", "TM1.b")):
         layer = tech.layer(layer_name)
         index = layout.layer(layer.number, layer.datatype)
         reach = tech.to_dbu(tech.rule(space)) - 1

@@ -5,7 +5,7 @@ import pytest
 
 from doltile import tiler
 from doltile.placement import Group, Placement, PlacementError, Rail, Ring, Route, Tile
-from doltile.primitives import MosUnit, Pair
+from doltile.primitives import CapArray, Drawn, Fragment, MosUnit, Pair, Pin, Primitive
 
 
 PAIR_NETS = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
@@ -289,3 +289,47 @@ def test_every_pair_bus_lies_on_a_track(tech):
             if pin.layer == "Metal2":
                 centre = (pin.box[1] + pin.box[3]) / 2 / tech.pitch
                 assert centre == pytest.approx(round(centre)), (w, nf, pin.port)
+
+
+class EdgeMetal(Primitive):
+    """A test tile with one metal bar across its whole width."""
+
+    ports = ("a",)
+
+    def __init__(self, layer, tech=None):
+        super().__init__(tech)
+        self.layer = layer
+        self.params = {"layer": layer}
+
+    @property
+    def name(self):
+        return f"edge_{self.layer}"
+
+    def fragment(self):
+        return Fragment(self.ports, [])
+
+    def _draw(self, canvas):
+        canvas.rect(self.layer, 0, 0.96, 2.88, 2.88)
+        return Drawn(canvas.cell, 2.88, 3.84, [Pin("a", "Metal2", (1.44, 0.96, 2.4, 2.88))])
+
+
+@pytest.mark.parametrize("layer", ["Metal4", "Metal5", "TopMetal1"])
+def test_upper_metal_meeting_a_neighbour_refused(tech, layer):
+    tiles = [Tile("E1", EdgeMetal(layer), 0, 0, {"a": "a"}), Tile("E2", EdgeMetal(layer), 2.88, 0, {"a": "b"})]
+    with pytest.raises(tiler.TilerError, match=f"meet on {layer}"):
+        tiler.build(Placement("edge", ["a", "b"], tiles))
+
+
+def test_top_plate_near_a_neighbour_refused(tech):
+    # The capacitor keeps only half of TM1.b between its top plate and its edge
+    cap = CapArray(w=5.0, l=5.0)
+    tiles = [Tile("E", EdgeMetal("TopMetal1"), 0, 0, {"a": "a"}), Tile("C", cap, 2.88, 0, {"top": "t", "bottom": "b"})]
+    with pytest.raises(tiler.TilerError, match="meet on TopMetal1"):
+        tiler.build(Placement("edge", ["a", "t", "b"], tiles))
+
+
+def test_capacitor_arrays_abut(tech):
+    cap = CapArray(w=5.0, l=5.0)
+    width = cap.draw(db.Layout()).width
+    tiles = [Tile("C1", cap, 0, 0, {"top": "a", "bottom": "b"}), Tile("C2", cap, width, 0, {"top": "c", "bottom": "d"})]
+    tiler.build(Placement("caps", ["a", "b", "c", "d"], tiles))

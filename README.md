@@ -67,8 +67,8 @@ the code imports are installed.
 Tiles sit on a grid of 0.48 um, which is also the pitch of the Metal2 (vertical)
 and Metal3 (horizontal) routing tracks. Every tile's width and height are whole
 pitches, and the tiler refuses a tile placed off the grid, tiles that overlap,
-and metal that meets across a tile edge unless it is a pin of one net on both
-sides.
+and metal from Metal1 to TopMetal1 that meets, or comes nearer than its space,
+across a tile edge unless it is a pin of one net on both sides.
 
 Tracks are numbered in pitches from the bottom edge (Metal3) and the left edge
 (Metal2) of the cell, guard ring included. A route runs on Metal2 from each pin
