@@ -81,10 +81,46 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `nmos_unit` | sg13_lv_nmos, 4 um, L 0.13 um, 4 fingers, in a ptap ring | d, g, s, vss |
 | `pmos_unit` | sg13_lv_pmos, 4 um, L 0.13 um, 4 fingers, in an ntap ring on its n-well | d, g, s, vdd |
 | `nmos_pair` | input pair, 22 um a side at L 0.13 um in two units of 5 fingers, ABBA with a dummy at each end, split sources, in a ptap ring | inp, inn, outp, outn, sp, sn, vss |
+| `tail_mirror` | tail master and code-15 bleed master (both diode-connected) with six tail and six bleed outputs, 14 sg13_lv_nmos devices of 4 units (4 um, L 0.5 um, 2 fingers, placeholder sizes) interdigitated in two rows about one centroid, a tied dummy at each row end, common source, in a ptap ring | gt, gb, tail1..tail6, bleed1..bleed6, vss |
+| `dac_unit` | one DAC unit: sg13_lv_pmos mirror device (2 um, L 1 um, 2 fingers) with its series switch (1 um, L 0.13 um), placeholder sizes, in an ntap ring | out, gm, sw, vdd |
+| `dac_groups` | 15 DAC units in binary groups of 1, 2, 4 and 8 about the row centre, a tied dummy unit at each end, each group's switch gates, the outputs and the mirror gates joined on Metal3 tracks, in an ntap ring | sw0..sw3, out, gm, vdd |
 
 Every transistor cell signed off alone carries its ties within 20 um of every
 finger, because the latch-up rules LU.a and LU.b flag any device farther from a
 tie. Bare finger cells are never listed alone.
+
+In `tail_mirror` the master nodes gt and gb are the drains of the
+diode-connected masters as well as the gates of their outputs. The DAC's
+switches are PMOS, so a unit conducts when its sw pin is low, and the gain
+bits g3..g0 must drive sw3..sw0 inverted.
+
+### Mirror array and DAC unit
+
+The mirror array (`MirrorArray`) takes its devices as (name, units, gate
+group) with an optional diode flag, and places their units in one or two
+palindromic rows. In two rows every device must have an even number of units.
+A row can hold at most one device with an odd number of units in that row,
+and that device takes the row's centre. Its ports are these:
+
+| Port | Net |
+| --- | --- |
+| d_NAME | drain of device NAME, for every device that is not diode-connected |
+| g_GROUP | gates of gate group GROUP, and the drains of its diode-connected devices |
+| s | common source |
+| b | body and the tied dummies |
+
+Every drain and gate port has a Metal2 bus across the array. The buses leave
+the array on the right and end in pin pads one track above the bus stack
+(`MirrorArray.pin_height`), so a route must reach them from a track at or
+above that row. The source is not joined to the body inside the array, and
+you join the two with a route when they share a net, as `tail_mirror` does.
+
+The DAC unit (`DacUnit`) carries its source on a Metal1 rail along its bottom
+edge. The rail joins the rails of the neighbouring units and the ring below,
+so the source must be on the ring's net. `binary_groups` tiles 2^bits - 1
+units with a tied dummy at each end, and puts the unit at position p in the
+group of the bit given by the trailing zeros of p + 1. Every group then lies
+symmetric about the row centre.
 
 ## Status
 
