@@ -234,7 +234,8 @@ def test_size_and_pins(tech, rows):
     for port in ("d_oa", "d_ob", "g_a", "g_b", "s"):
         (pin,) = drawn.pins_of(port)
         assert pin.layer == "Metal2"
-        assert pin.box[1] == pytest.approx(array.pin_height - 0.1)
+        assert pin.box[1] == pytest.approx(array.pin_height - 0.145)
+        assert pin.box[3] - pin.box[1] == pytest.approx(0.29)
     assert len(drawn.pins_of("b")) == 2 * rows
     assert drawn.pins_of("b")[0].box[1] == 0.0
 

@@ -178,6 +178,7 @@ class MirrorArray(Primitive):
         self.stack_high = round((first + stack - 1) * pitch, 4)
         self.reach_top = round(self.stack_high + self.via_reach, 4)
         self.pin_height = round(self.stack_high + pitch, 4)
+        self.pad_reach = round(rule("Vn.a") / 2 + rule("Vn.c1"), 4)
 
         # Final unit with its gate strip up to the top bus
         extend = round(self.reach_top - self.y0 - gate[3], 4)
@@ -223,7 +224,7 @@ class MirrorArray(Primitive):
         if self.rows == 2:
             height = mirror_y
         else:
-            height = self.pitch_up(max(y0 + unit.height, self.pin_height + half_bus + rule("Mn.e")))
+            height = self.pitch_up(max(y0 + unit.height, self.pin_height + self.pad_reach + rule("Mn.e")))
 
         def place(x, y, row):
             """Array position of a unit point, turned for the upper row."""
@@ -284,16 +285,18 @@ class MirrorArray(Primitive):
                     x, _ = place(inside(column, source), 0, row)
                     via(x + offset, source_tracks[row])
 
-        # Stack buses and the lower source bus, each ending at its access column
+        # Stack buses and the lower source bus, each ending at its access column. Each pad holds
+        # a Via2 with its end caps, so a track through the pad row can land on it directly.
         start = slot
         pins = {}
+        pad = self.pad_reach
         buses = dict(self.levels, s=self.source_track)
         for net, y in buses.items():
             column = self.columns[net]
             canvas.rect("Metal2", start, y - half_bus, column + half_bus, y + half_bus)
-            canvas.rect("Metal2", column - half_bus, y - half_bus, column + half_bus, self.pin_height + half_bus)
-            pins[net] = Pin(net, "Metal2", (round(column - half_bus, 4), round(self.pin_height - half_bus, 4),
-                                            round(column + half_bus, 4), round(self.pin_height + half_bus, 4)))
+            canvas.rect("Metal2", column - half_bus, y - half_bus, column + half_bus, self.pin_height + pad)
+            pins[net] = Pin(net, "Metal2", (round(column - half_bus, 4), round(self.pin_height - pad, 4),
+                                            round(column + half_bus, 4), round(self.pin_height + pad, 4)))
 
         # Upper source bus, joined down to the lower one on Metal1
         if self.rows == 2:
