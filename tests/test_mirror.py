@@ -161,7 +161,7 @@ def test_length_below_rule_refused():
 
 
 def test_finger_within_latchup_reach():
-    # The contacts shift by a step at 19 um, so the reach jumps past 20 um there
+    # At 19 um the contact column moves the active up by 0.165 um, so the reach jumps from 19.92 to 20.09 um
     MirrorArray(PAIR, w=18.995, l=0.13)
     with pytest.raises(PrimitiveError, match="LU.b"):
         MirrorArray(PAIR, w=19.0, l=0.13)
