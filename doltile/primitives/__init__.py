@@ -2,10 +2,12 @@
 
 from .base import Canvas, Device, Drawn, Fragment, Pin, Primitive, PrimitiveError
 from .capacitor import CapArray
+from .dac import DacUnit, binary_groups
+from .mirror import MirrorArray, MirrorDevice
 from .mos import MosUnit
 from .pair import Pair
 from .resistor import Resistor, ResistorArray
 from .ring import GuardRing
 
 GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing, "CapArray": CapArray,
-              "Resistor": Resistor, "ResistorArray": ResistorArray}
+              "Resistor": Resistor, "ResistorArray": ResistorArray, "MirrorArray": MirrorArray, "DacUnit": DacUnit}
