@@ -371,3 +371,11 @@ def test_check_layout_refuses_a_missing_netlist(built, tmp_path, capsys):
                 (tmp_path / folder / path.name).write_bytes(path.read_bytes())
     assert check_layout(["--build", str(tmp_path)]) == 1
     assert "pmos_unit.spice does not exist" in capsys.readouterr().out
+
+
+def test_cross_quad_passes(cases):
+    # A B over B A shares one centroid but is point-symmetric, not mirror-symmetric
+    result = symmetry.check_file(case(cases, "cross_quad"), GRID)
+    print(symmetry.table([result], GRID))
+    assert result.groups[0].offset == pytest.approx(0.0)
+    assert result.passed
