@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from doltile import build as buildmod
-from doltile.checks import CheckError, guard_ring, symmetry
+from doltile.checks import CheckError, guard_ring, problems, symmetry
 from doltile.checks.__main__ import main as check_layout
 
 GRID = 0.005
@@ -335,7 +335,7 @@ def test_built_cells_pass_both_checks(built, tech):
                                      guard_ring.expected_devices(built / "spice" / f"{name}.spice"), tech)
                for name in names]
     print(guard_ring.table(layouts))
-    assert all(result.passed for result in layouts), guard_ring.problems(layouts)
+    assert all(result.passed for result in layouts), problems(layouts)
     assert all(group.distance < group.limit for result in layouts for group in result.groups)
 
 

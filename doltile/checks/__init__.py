@@ -18,3 +18,9 @@ def read_input(path, kind):
     if not data.strip():
         raise CheckError(f"{kind} file {path} is empty")
     return data
+
+
+def problems(results):
+    """Every problem of every cell and group, in order."""
+    return [problem for cell in results
+            for problem in cell.problems + [text for group in cell.groups for text in group.problems]]

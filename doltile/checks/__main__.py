@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import tech as techmod
-from . import CheckError, guard_ring, symmetry
+from . import CheckError, guard_ring, problems, symmetry
 
 
 def built_files(folder, suffix):
@@ -41,7 +41,7 @@ def run(build):
         print(f"symmetry: {path.stem}", flush=True)
         results.append(symmetry.check_file(path, tech.grid))
     print(symmetry.table(results, tech.grid))
-    found += symmetry.problems(results)
+    found += problems(results)
 
     # Check the rings in every layout
     print(f"\nguard ring: {len(layouts)} GDS files, limits LU.a = {tech.rule('LU.a')} um "
@@ -57,7 +57,7 @@ def run(build):
             continue
         results.append(guard_ring.check_file(path, expected, tech))
     print(guard_ring.table(results))
-    found += guard_ring.problems(results)
+    found += problems(results)
     return found
 
 

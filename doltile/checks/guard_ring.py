@@ -379,8 +379,3 @@ def table(results):
         lines.append(f"worst: {largest.cell} {largest.ring}, {largest.kind.upper()} Activ at {largest.device} "
                      f"{largest.distance:.3f} um from the ring (limit {largest.rule} = {largest.limit} um)")
     return "\n".join(lines)
-
-
-def problems(results):
-    return [problem for cell in results
-            for problem in cell.problems + [text for group in cell.groups for text in group.problems]]

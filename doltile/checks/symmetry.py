@@ -225,8 +225,3 @@ def table(results, tolerance):
         lines.append(f"worst: {largest.cell} group {largest.group}, device {largest.device} "
                      f"{largest.offset:.4f} um from the group centroid (limit {tolerance} um)")
     return "\n".join(lines)
-
-
-def problems(results):
-    return [problem for cell in results
-            for problem in cell.problems + [text for group in cell.groups for text in group.problems]]
