@@ -1,10 +1,24 @@
 # Layout checks
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
 class CheckError(Exception):
     """An input that a check cannot read, which counts as a failure."""
+
+
+@dataclass
+class CellResult:
+    """One cell's groups and the problems of the cell itself."""
+    cell: str
+    path: str
+    groups: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+
+    @property
+    def passed(self):
+        return not self.problems and all(group.passed for group in self.groups)
 
 
 def read_input(path, kind):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .. import tech as techmod
-from . import CheckError, guard_ring, problems, symmetry
+from . import CellResult, CheckError, guard_ring, problems, symmetry
 
 
 def built_files(folder, suffix):
@@ -53,7 +53,7 @@ def run(build):
         try:
             expected = guard_ring.expected_devices(netlist)
         except CheckError as error:
-            results.append(guard_ring.CellResult(path.stem, str(path), problems=[f"{path.stem}: {error}"]))
+            results.append(CellResult(path.stem, str(path), problems=[f"{path.stem}: {error}"]))
             continue
         results.append(guard_ring.check_file(path, expected, tech))
     print(guard_ring.table(results))

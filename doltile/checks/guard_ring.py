@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import TechError
-from . import CheckError, read_input
+from . import CellResult, CheckError, read_input
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
@@ -52,18 +52,6 @@ class RingGroup:
     @property
     def passed(self):
         return not self.problems
-
-
-@dataclass
-class CellResult:
-    cell: str
-    path: str
-    groups: list = field(default_factory=list)
-    problems: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.problems and all(group.passed for group in self.groups)
 
 
 def expected_devices(path):

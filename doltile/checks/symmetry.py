@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import CheckError, read_input
+from . import CellResult, CheckError, read_input
 
 DUMMY = "dummy"
 
@@ -27,18 +27,6 @@ class GroupResult:
     @property
     def passed(self):
         return not self.problems
-
-
-@dataclass
-class CellResult:
-    cell: str
-    path: str
-    groups: list = field(default_factory=list)
-    problems: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return not self.problems and all(group.passed for group in self.groups)
 
 
 def _number(value):
