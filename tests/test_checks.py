@@ -353,22 +353,23 @@ def test_check_layout_refuses_an_empty_or_missing_build(tmp_path, capsys):
     assert "holds no .json file" in capsys.readouterr().err
 
 
-def test_check_layout_refuses_a_cell_without_its_layout(built, tmp_path, capsys):
+def copy_build_without(built, target, stem, left_out):
+    """A copy of the built views with one cell's file left out of one folder."""
     for folder in ("placement", "gds", "spice"):
-        (tmp_path / folder).mkdir()
+        (target / folder).mkdir()
         for path in (built / folder).iterdir():
-            if path.stem != "nmos_pair" or folder != "gds":
-                (tmp_path / folder / path.name).write_bytes(path.read_bytes())
+            if path.stem != stem or folder != left_out:
+                (target / folder / path.name).write_bytes(path.read_bytes())
+
+
+def test_check_layout_refuses_a_cell_without_its_layout(built, tmp_path, capsys):
+    copy_build_without(built, tmp_path, "nmos_pair", "gds")
     assert check_layout(["--build", str(tmp_path)]) == 1
     assert "nmos_pair: build/placement has it and build/gds does not" in capsys.readouterr().out
 
 
 def test_check_layout_refuses_a_missing_netlist(built, tmp_path, capsys):
-    for folder in ("placement", "gds", "spice"):
-        (tmp_path / folder).mkdir()
-        for path in (built / folder).iterdir():
-            if path.stem != "pmos_unit" or folder != "spice":
-                (tmp_path / folder / path.name).write_bytes(path.read_bytes())
+    copy_build_without(built, tmp_path, "pmos_unit", "spice")
     assert check_layout(["--build", str(tmp_path)]) == 1
     assert "pmos_unit.spice does not exist" in capsys.readouterr().out
 
