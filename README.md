@@ -55,6 +55,7 @@ the code imports are installed.
 | `doltile/lef.py` | the LEF abstract of a built placement |
 | `doltile/netlister.py` | SPICE of a placement from its netlist fragments |
 | `doltile/checks` | the common-centroid symmetry check and the guard-ring enclosure check |
+| `doltile/calibrate.py` | the calibration's picks: the load code and current trim from the points at gain code 15, RL at a pin from two DC points, and the gain law's line fit, distance from the line, least step and range |
 | `doltile/build.py` | builds every cell of a block into `build/gds`, `build/spice`, `build/placement` and `build/lef` |
 | `designs/vga` | the amplifier's cells |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
