@@ -9,7 +9,7 @@ LOCK ?= ../shared/lock
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all views test check check-layout signoff pending lock tools clean
+.PHONY: all views test check check-layout gmid-tables signoff pending lock tools clean
 
 all: views
 
@@ -25,6 +25,10 @@ views: $(VENV)/installed
 
 test: $(VENV)/installed
 	$(PY) -m pytest tests
+
+# Kit sweeps for the sizing, one ngspice run at a time
+gmid-tables: $(VENV)/installed
+	$(PY) -m doltile.gmid --out data/gmid --work build/gmid
 
 # Symmetry and guard-ring checks on what build/ holds now
 check-layout: $(VENV)/installed

@@ -55,6 +55,9 @@ the code imports are installed.
 | `doltile/lef.py` | the LEF abstract of a built placement |
 | `doltile/netlister.py` | SPICE of a placement from its netlist fragments |
 | `doltile/checks` | the common-centroid symmetry check and the guard-ring enclosure check |
+| `doltile/gmid.py`, `doltile/gmid.sp` | the kit sweeps behind the gm/ID tables, and their ngspice deck |
+| `doltile/sizing.py` | gm/ID lookups, first-cut stage sizing, gain and pole figures, the front and the pick of a search |
+| `data/gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, written by `make gmid-tables` |
 | `doltile/build.py` | builds every cell of a block into `build/gds`, `build/spice`, `build/placement` and `build/lef` |
 | `designs/vga` | the amplifier's cells |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
@@ -197,6 +200,75 @@ the farthest point of the group's Activ to the ring, because the latch-up
 rules count any part of the diffusion. It is found to within 0.0005 um and
 rounded up, so a device less than 0.0005 um inside the limit can still fail.
 A layout with no MOS device passes only when its netlist has none either.
+
+## Sizing
+
+The stages are sized from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos,
+swept with the kit's own models. The tables are committed. You write them
+again, after a change of the kit's models, with
+
+    make gmid-tables
+
+It runs one ngspice per corner and temperature in `build/gmid`, one thread
+and one run at a time, and writes `data/gmid/sg13_lv_nmos.csv` and
+`data/gmid/sg13_lv_pmos.csv`. Their first line says that they are generated,
+and `load_table` refuses a file without it.
+
+| Sweep | Values |
+| --- | --- |
+| corner | mos_tt, mos_ss and mos_ff of `cornerMOSlv.lib` |
+| temperature | -40, 27 and 125 C |
+| L | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75 and 1.0 um |
+| VGS | 0.2 to 1.2 V in steps of 0.05 V |
+| VDS | 0.6 V |
+| device | W 10 um in 4 fingers, body on the source |
+
+The PMOS source and n-well sit at 1.2 V, and its rows hold the magnitudes of
+every voltage and current. Every figure is rounded to 4 significant digits.
+
+| Column | Unit | Contents |
+| --- | --- | --- |
+| corner, temp_c, l_um, vgs_v, vds_v | | the sweep point |
+| id_ua_per_um | uA/um | drain current over W |
+| gm_id_per_v | 1/V | gm/ID |
+| gm_gds | | intrinsic gain gm/gds |
+| ft_ghz | GHz | gm / (2π Cgg), with Cgg as in cgg_ff_per_um |
+| cgg_ff_per_um | fF/um | gate capacitance, intrinsic cgg with both overlaps (cgsol, cgdol) |
+| cgd_ff_per_um | fF/um | gate-to-drain capacitance, intrinsic cgd with cgdol |
+| cdb_ff_per_um | fF/um | drain junction capacitance (cjd) |
+| vth_v, vdsat_v | V | threshold and saturation voltage of the model |
+
+The model reports its intrinsic cgg and cgd without the overlaps, and
+`studies/gmid` compares the sums above with an AC run.
+
+`doltile/sizing.py` reads the tables and holds the general part of the
+sizing. The amplifier's own search in `designs/vga/sizing.py` builds on it.
+
+| Function | Result |
+| --- | --- |
+| `load_table(path)` | a `GmIdTable`, or a `TableError` naming the file and the line |
+| `GmIdTable.lookup(corner, temp_c, l_um, gm_id)` | the figures per um at one gm/ID, with the VGS that gives it |
+| `stage_gain(gm, gds, rl, rs)` | gm (RL ∥ 1/gds) / (1 + gm Rs), linear, with Rs on one side |
+| `pole_hz(r, c)` | 1 / (2π r c) |
+| `chain_bandwidth_hz(poles_hz)` | the -3 dB frequency of a cascade of real poles |
+| `size_stage(table, corner, temp_c, l_um, gain, bandwidth_hz, load_f, rs_ohm, gm_id)` | a `StageSize` with W, current, gm, gds, RL and pole of one side, or a `SizingError` |
+| `front(points, x, y)` | the points that no other point beats in both figures, in order of x |
+| `margins(figures, limits)` | the relative margin of each figure to its ("min" or "max", value) limit |
+| `pick(points, targets, limits)` | (point, met), the point with the largest smallest margin to the targets, or to the limits when none meets the targets |
+
+A lookup uses the branch of a sweep above its largest gm/ID, where gm/ID
+falls as VGS rises. L must be a swept length or lie between two, and gm/ID
+must lie on that branch. Between sweep points gm/ID is a monotone cubic in
+VGS, and the current follows its integral. Below 80 % of the largest gm/ID
+of a sweep, the current of a lookup is within 2 % of a 5 mV sweep, but near
+the peak it can be off by up to 14 %, so you should not size devices in deep
+weak inversion from the tables.
+
+`size_stage` takes the least width at which RL in parallel with the device's
+output resistance gives the gain and, with the load, cdb and cgd, a pole at
+the bandwidth. It refuses a gain-bandwidth product above f_T at the chosen
+gm/ID, a gain at or above gm/gds, and a degeneration too large for the
+target, and the message gives the numbers.
 
 ## Status
 
