@@ -20,7 +20,7 @@ $(VENV)/installed: requirements.txt pyproject.toml
 	touch $@
 
 views: $(VENV)/installed
-	rm -rf build/gds build/spice build/placement build/lef
+	rm -rf build/gds build/spice build/placement build/lef build/routes
 	$(PY) -m doltile.build $(BLOCK) --out build
 
 test: $(VENV)/installed

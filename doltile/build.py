@@ -5,13 +5,13 @@ import importlib
 import sys
 from pathlib import Path
 
-from . import lef, netlister, tiler
+from . import lef, netlister, tiler, wires
 
 
 def build_cells(module_name, out):
     module = importlib.import_module(module_name)
     out = Path(out)
-    for folder in ("gds", "spice", "placement", "lef"):
+    for folder in ("gds", "spice", "placement", "lef", "routes"):
         (out / folder).mkdir(parents=True, exist_ok=True)
     summary = []
     for make in module.CELLS:
@@ -21,8 +21,15 @@ def build_cells(module_name, out):
         built.write(out / "gds" / f"{placement.name}.gds", out / "placement" / f"{placement.name}.json", placement)
         (out / "spice" / f"{placement.name}.spice").write_text(netlister.netlist(placement))
         (out / "lef" / f"{placement.name}.lef").write_text(lef.abstract(built, placement, built.tech))
+        routes = wires.write(out / "routes" / f"{placement.name}.json", placement.name, built.networks)
+        largest = routes["largest"]
+        if largest:
+            print(f"routes: {placement.name}: {len(built.networks)} routes and rails, largest {largest['ohm']:.2f} ohm "
+                  f"on {largest['net']} from {largest['from']} to {largest['to']} (high end)", flush=True)
+        else:
+            print(f"routes: {placement.name}: {len(built.networks)} routes and rails, no signal route", flush=True)
         devices = sum(len(tile.primitive.fragment().devices) for tile in placement.tiles)
-        summary.append((placement.name, built.width, built.height, devices))
+        summary.append((placement.name, built.width, built.height, devices, largest["ohm"] if largest else None))
     return summary
 
 
@@ -32,9 +39,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
     summary = build_cells(args.module, args.out)
-    print(f"{'cell':<16} {'width um':>9} {'height um':>9} {'devices':>7}")
-    for name, width, height, devices in summary:
-        print(f"{name:<16} {width:>9.2f} {height:>9.2f} {devices:>7}")
+    print(f"{'cell':<16} {'width um':>9} {'height um':>9} {'devices':>7} {'route ohm':>9}")
+    for name, width, height, devices, route in summary:
+        route = "-" if route is None else f"{route:.2f}"
+        print(f"{name:<16} {width:>9.2f} {height:>9.2f} {devices:>7} {route:>9}")
     return 0
 
 

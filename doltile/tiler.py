@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from . import tech as techmod
+from . import wires
 from .placement import RING, PlacementError
 from .primitives import GuardRing
 
@@ -28,6 +29,7 @@ class Built:
     routes: list = field(default_factory=list)
     rails: dict = field(default_factory=dict)    # net -> (layer, box) of its rail
     labels: list = field(default_factory=list)   # (port, layer, box) as labelled
+    networks: list = field(default_factory=list)  # wires.Network of every route and rail
     tech: object = None
 
     def data(self, placement):
@@ -208,8 +210,22 @@ def _track_y(built, placement, net, track, tech):
     return track_y
 
 
-def _stub(built, placement, net, pin, track_y, tech):
-    """Metal2 from a pin to a track height, with a Via1 where the pin is Metal1 and a Via2 on the track."""
+def _pin_label(network, pin):
+    label = ".".join(str(part) for part in pin[:2])
+    if len(pin) == 3:
+        label += f"@{pin[2]}"
+    taken = {terminal.label for terminal in network.pins}
+    if label in taken:
+        label += f"#{len(network.pins)}"
+    return label
+
+
+def _stub(built, placement, net, pin, track_y, tech, network):
+    """Metal2 from a pin to a track height, with a Via1 where the pin is Metal1 and a Via2 on the track.
+
+    The pieces it draws go into the route's network, from the via on the pin
+    up to the Metal3 node on the track.
+    """
     rule = tech.rule
     pitch = tech.pitch
     half = rule("V1.a") / 2
@@ -233,14 +249,20 @@ def _stub(built, placement, net, pin, track_y, tech):
         raise TilerError(f"{placement.name}: pin {tile_name}.{port} is crossed by no Metal2 track")
     x = round(column * pitch, 4)
     y = round((bottom + top) / 2, 4)
+    label = _pin_label(network, pin)
+    box = (left, bottom, right, top)
+    up = wires.Piece("Via2", wires.node("Metal2", x, track_y), wires.node("Metal3", x, track_y), cuts=1)
     if layer == "Metal1":
         if top - bottom < rule("V1.a") + 2 * rule("V1.c1") - 1e-6:
             raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
         _rect(built, tech, "Via1", x - half, y - half, x + half, y + half)
+        network.add(wires.Piece("Via1", wires.node("Metal1", x, y), wires.node("Metal2", x, y), cuts=1))
 
     # Via2 straight onto a Metal2 pin that the track crosses
     if layer == "Metal2" and bottom + rule("Vn.c") - 1e-6 <= track_y - half and track_y + half <= top - rule("Vn.c") + 1e-6:
         _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+        network.add_pin(label, layer, box, (x, track_y))
+        network.add(up)
         return x, (round(x - half, 4), round(track_y - half, 4), round(x + half, 4), round(track_y + half, 4))
 
     # Stub with end caps, long enough for the area rule
@@ -251,6 +273,12 @@ def _stub(built, placement, net, pin, track_y, tech):
     stub = (round(x - ROUTE_WIDTH / 2, 4), round(low, 4), round(x + ROUTE_WIDTH / 2, 4), round(high, 4))
     _rect(built, tech, "Metal2", *stub)
     _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+
+    # Count the stub from via centre to via centre, since its end caps carry no current
+    network.add_pin(label, layer, box, (x, y))
+    network.add(wires.Piece("Metal2", wires.node("Metal2", x, y), wires.node("Metal2", x, track_y),
+                            round(abs(track_y - y), 4), ROUTE_WIDTH))
+    network.add(up)
     return x, stub
 
 
@@ -261,9 +289,10 @@ def _route(built, placement, route, tech):
         raise TilerError(f"{placement.name}: route {route.net} joins fewer than two pins")
     track_y = _track_y(built, placement, route.net, route.track, tech)
     half = rule("Vn.a") / 2
+    network = wires.Network(route.net, "route")
     xs, stubs = [], []
     for pin in route.pins:
-        x, stub = _stub(built, placement, route.net, pin, track_y, tech)
+        x, stub = _stub(built, placement, route.net, pin, track_y, tech, network)
         xs.append(x)
         stubs.append(stub)
 
@@ -275,6 +304,8 @@ def _route(built, placement, route, tech):
     trunk = (round(left, 4), round(track_y - ROUTE_WIDTH / 2, 4), round(right, 4), round(track_y + ROUTE_WIDTH / 2, 4))
     _rect(built, tech, "Metal3", *trunk)
     built.routes.append((route.net, {"Metal2": _region(tech, stubs), "Metal3": _region(tech, [trunk])}))
+    network.add_track("Metal3", track_y, xs, ROUTE_WIDTH)
+    built.networks.append(network)
 
 
 def _rail(built, placement, rail, tech):
@@ -290,14 +321,19 @@ def _rail(built, placement, rail, tech):
         raise TilerError(f"{placement.name}: rail {rail.net} on track {rail.track} leaves the cell")
     half = rule("Vn.a") / 2
     pad_half = max(half + rule("Vn.c1"), tech.snap(math.sqrt(rule("Mn.d")) / 2))
-    stubs, pads = [], []
+    network = wires.Network(rail.net, "rail")
+    xs, stubs, pads = [], [], []
     for pin in rail.pins:
-        x, stub = _stub(built, placement, rail.net, pin, track_y, tech)
+        x, stub = _stub(built, placement, rail.net, pin, track_y, tech, network)
+        xs.append(x)
         stubs.append(stub)
         pads.append((round(x - pad_half, 4), round(track_y - pad_half, 4), round(x + pad_half, 4), round(track_y + pad_half, 4)))
         _rect(built, tech, "Metal3", *pads[-1])
         _rect(built, tech, "Via3", x - half, track_y - half, x + half, track_y + half)
+        network.add(wires.Piece("Via3", wires.node("Metal3", x, track_y), wires.node("Metal4", x, track_y), cuts=1))
     _rect(built, tech, "Metal4", 0, low, built.width, high)
+    network.add_track("Metal4", track_y, xs, rail.width)
+    built.networks.append(network)
     built.routes.append((rail.net, {"Metal2": _region(tech, stubs), "Metal3": _region(tech, pads)}))
     built.rails[rail.net] = ("Metal4", (0.0, low, built.width, high))
 

@@ -20,7 +20,8 @@ On a fresh machine you need two commands, run from the repository's root:
 
 The kit is found under `$PDK_ROOT`, which defaults to `/opt/pdk`.
 `make` installs the Python packages into `.venv` and builds every GDS, SPICE
-netlist and placement into `build/`, then prints a summary of the cells.
+netlist, placement and route resistance into `build/`, then prints a summary of
+the cells.
 `make check` runs the unit tests, builds every view again from source, runs
 the project's layout checks and `signoff run signoff/vga.toml` on what it has
 just built, and prints the pending list. CI runs `.ci/run`, which calls `make check`.
@@ -52,6 +53,7 @@ the code imports are installed.
 | `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, rppd and rhigh resistors and the matched load array, cap_cmim array, guard rings |
 | `doltile/placement.py` | tiles, routes, rails, rings and common-centroid groups of a placement, and their plain data |
 | `doltile/tiler.py` | draws a placement: tiles on the grid, a ring, routes on Metal2 and Metal3 tracks, Metal4 rails, port labels |
+| `doltile/wires.py` | the kit's sheet and cut resistances, and the series resistance of every route and rail the tiler draws |
 | `doltile/lef.py` | the LEF abstract of a built placement |
 | `doltile/netlister.py` | SPICE of a placement from its netlist fragments |
 | `doltile/checks` | the common-centroid symmetry check and the guard-ring enclosure check |
@@ -87,6 +89,54 @@ Every built cell also gets a LEF abstract in `build/lef`: its size, each port on
 the metal where it is labelled (the rail, where the port has one) and every
 other metal shape as an obstruction. `signoff run` checks the abstracts against
 the layouts.
+
+### Route resistance
+
+The tiler records every wire and via it draws for a route or a rail, and
+`doltile.wires` adds them up along the drawn path between each pair of pins. A
+straight piece counts its length over its width in squares of its metal, taken
+from via centre to via centre because the end caps carry no current. A via
+counts the resistance of one cut divided by its number of cuts. Every via the
+tiler draws today is a single cut, so at the high end the four cuts between two
+Metal1 pins alone add 80 ohm. Where pieces overlap or run in parallel, the path
+of least resistance is taken alone, which can only overstate the value.
+
+You find the result of each cell in `build/routes/{cell}.json`. `make` prints a
+line for each cell with its largest signal route, and gives the same value in
+the last column of its summary. The values are at the high end unless named
+typical.
+
+| Field | Contents |
+| --- | --- |
+| `routes[].kind` | `route` (Metal3 track) or `rail` (Metal4 supply rail) |
+| `routes[].pairs[]` | `from`, `to`, `ohm`, `typical_ohm`, the share of each layer (`layers_ohm`) and the cuts on the path (`cuts`) |
+| `routes[].pins[]` | each pin's layer, its farthest pin (`far_end`, `to_far_end_ohm`) and its own metal (`pin_metal_ohm`) |
+| `largest` | the signal route pair of the highest resistance in the cell |
+
+The pin's own metal is the pin shape from the via to its far end along its
+longer side. It is given apart and not added to the pairs, because the tiler
+does not know where the tile feeds the pin. The resistance covers only what
+the tiler draws. It leaves out the device's own finger contacts and every wire
+inside a tile (the pair's buses beyond the pin, the resistor heads, the mirror's
+buses), which belong to the primitives and to Magic's extraction. No
+temperature coefficient is applied, so the metals at 125 C are about a third
+higher than the table (3500 ppm/K in section 2.13 of the process
+specification).
+
+The values come from the process specification
+(`libs.doc/doc/SG13G2_os_process_spec.pdf`, Rev. 1.2, target and max) and
+agree with the typical and `(hrhc)` variants of Magic's extraction
+(`libs.tech/magic/ihp-sg13g2-extract.tech`, in milliohms). The Cont figure is
+the diffusion contact. It is kept for the allowance of a stage, since the tiler
+draws no Cont.
+
+| Layer | Typical | High end | Unit | Source |
+| --- | --- | --- | --- | --- |
+| Metal1 | 110 | 135 | mohm/sq | section 2.13, RSMET1 |
+| Metal2 to Metal5 | 88 | 103 | mohm/sq | section 2.13, RSMET2 to RSMET5 |
+| TopMetal1 | 18 | 21 | mohm/sq | section 2.13, RSTM1 |
+| Cont | 17 | 22 | ohm a cut | section 2.14, RCM1NSD and RCM1PSD |
+| Via1 to Via4 | 9 | 20 | ohm a cut | section 2.14, RVIA1 to RVIA4 |
 
 ## Cells
 
