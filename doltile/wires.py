@@ -35,10 +35,11 @@ SHEET = {
     "TopMetal1": Value(18, 21, f"{SPEC} 2.13 RSTM1; {MAGIC} resist (allm6)/metal6"),
 }
 
-# Resistance of one cut in mohm, from section 2.14 of the process specification
-# (target and max) and Magic's "contact" lines in the same two variants. Cont is
-# the diffusion contact (RCM1NSD, RCM1PSD), the larger of the two Cont figures.
-# Note that the high-end via is 20 ohm, more than twice the typical 9 ohm.
+# Resistance of one cut in mohm, as Magic's "contact" lines give it in the same
+# two variants. Section 2.14 of the process specification gives the same target
+# and max in ohm a cut. Cont is the diffusion contact (RCM1NSD, RCM1PSD), the
+# larger of the two Cont figures. Note that the high-end via is 20 ohm, more
+# than twice the typical 9 ohm.
 CUT = {
     "Cont": Value(17000, 22000, f"{SPEC} 2.14 RCM1NSD, RCM1PSD; {MAGIC} contact alldiffcont"),
     "Via1": Value(9000, 20000, f"{SPEC} 2.14 RVIA1; {MAGIC} contact via1"),
