@@ -1,0 +1,168 @@
+# Sizing search over the chain
+
+import argparse
+import json
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, replace
+from pathlib import Path
+
+from designs.vga import chain
+
+# Targets of the sizing and the specification's limits
+TARGETS = {"gain_db": 16.5, "range_db": 10.5, "bw_ghz": 2.4, "idd_ma": 7.8}
+LIMITS = {"gain_db": 16.0, "range_db": 10.0, "bw_ghz": 2.0, "idd_ma": 8.0}
+VDS_LEAST = 0.42
+TAILS_AT_NOMINAL = 7.0e-3
+
+# Front corners, each with the load code that leaves the load nearest its target
+FRONT = {"ss_hot": 3, "ss_bcs_hot": 0, "ff_wcs_cold": 3}
+
+# Search variables, each with its steps
+STEPS = {
+    "finger_w": [1.0, 1.25, 1.5, 1.75, 2.0, 2.5],
+    "fingers12": [16, 24, 32, 40],
+    "fingers3": [16, 24, 32, 40, 48],
+    "rl12": [260, 280, 300, 320, 340, 360, 380, 400, 420],
+    "rl3": [200, 220, 240, 260, 280, 300, 320, 340, 360],
+    "share3": [0.8, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0],
+    "rs": [3, 4.5, 6, 8, 10, 12],
+    "couple_units": [3, 4, 6, 8],
+    "bottom_to_driver": [True, False],
+    "vtail": [0.15, 0.175, 0.2],
+    "neutralise": [False, True],
+    "ratio": [2.2, 2.5, 2.8],
+}
+
+START = {"finger_w": 1.375, "fingers12": 16, "fingers3": 16, "rl12": 330, "rl3": 330, "share3": 1.0,
+         "rs": 10, "couple_units": 4, "bottom_to_driver": True, "vtail": 0.2, "neutralise": False, "ratio": 2.5}
+STEPS["finger_w"] = sorted(set(STEPS["finger_w"] + [START["finger_w"]]))
+STEPS["rl12"] = sorted(set(STEPS["rl12"] + [START["rl12"]]))
+STEPS["rl3"] = sorted(set(STEPS["rl3"] + [START["rl3"]]))
+
+
+def design_of(point):
+    """A chain design from the search variables."""
+    tail12 = TAILS_AT_NOMINAL / (4 + 2 * point["share3"])
+    stages = []
+    for index, (fingers, rl, tail) in enumerate(((point["fingers12"], point["rl12"], tail12),
+                                                  (point["fingers12"], point["rl12"], tail12),
+                                                  (point["fingers3"], point["rl3"], tail12 * point["share3"]))):
+        w = round(point["finger_w"] * fingers, 4)
+        stages.append(chain.Stage(w=w, units=fingers // 4, nf=4, rl=rl, rs=point["rs"], tail=tail,
+                                  neutralise=point["neutralise"]))
+    return chain.Design(stages=tuple(stages), couple_units=point["couple_units"],
+                        bottom_to_driver=point["bottom_to_driver"], vtail=point["vtail"], ratio=point["ratio"])
+
+
+def corner_points(design, corner, load_code, folder):
+    """Figures at each trim step at one corner and load code."""
+    output = chain.run(chain.header(corner) + chain.netlist(design)
+                       + chain.sweep_control(design, corner, load_code, chain.TRIMS), folder, f"sweep_{corner}")
+    table = chain.parse_sweep(output, chain.TRIMS)
+    points = []
+    for step, trim in enumerate(chain.TRIMS):
+        top, bottom = table[(step, 15)], table[(step, 0)]
+        tails = sum(2 * chain.tail_current(stage, design, 15, trim) for stage in design.stages)
+        supply = design.supply_budget(top["idd"], design.replica_current(trim))
+        points.append({"corner": corner, "load_code": load_code, "trim": round(trim, 4),
+                       "gain_db": top["gain"], "bw_ghz": top["fhigh"] / 1e9,
+                       "range_db": top["gain"] - bottom["gain"], "idd_ma": supply * 1e3,
+                       "tails_ma": tails * 1e3,
+                       "vds_min": min(top["vds"] + bottom["vds"]), "vtail_min": min(top["vtail"])})
+    return points
+
+
+def margin(point, goals):
+    """Smallest relative margin of one point to the goals, headroom included."""
+    values = [(point["gain_db"] - goals["gain_db"]) / goals["gain_db"],
+              (point["range_db"] - goals["range_db"]) / goals["range_db"],
+              (point["bw_ghz"] - goals["bw_ghz"]) / goals["bw_ghz"],
+              (goals["idd_ma"] - point["idd_ma"]) / goals["idd_ma"],
+              (point["vds_min"] - VDS_LEAST) / VDS_LEAST]
+    return min(values)
+
+
+def corner_choice(points, vtail):
+    """The trim that the calibration would take: least current meeting the targets, else the best margin."""
+    held = [point for point in points if point["vtail_min"] >= vtail - 2e-3]
+    meeting = [point for point in held if margin(point, TARGETS) >= 0]
+    if meeting:
+        return min(meeting, key=lambda point: point["idd_ma"])
+    candidates = held or points
+    return max(candidates, key=lambda point: margin(point, TARGETS))
+
+
+def evaluate(point, folder):
+    design = design_of(point)
+    results = {}
+    for corner, load_code in FRONT.items():
+        results[corner] = corner_points(design, corner, load_code, Path(folder) / corner)
+    chosen = {corner: corner_choice(points, point["vtail"]) for corner, points in results.items()}
+    score = min(margin(figures, TARGETS) for figures in chosen.values())
+    return {"point": point, "score": score, "chosen": chosen, "points": results}
+
+
+def search(folder, rounds, log):
+    """Coordinate search from the first budget, one variable at a time, by count of rounds."""
+    folder = Path(folder)
+    history = []
+    cache = {}
+
+    def key(point):
+        return json.dumps(point, sort_keys=True)
+
+    def run(points):
+        todo = [point for point in points if key(point) not in cache]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            for number, result in enumerate(pool.map(
+                    lambda item: evaluate(item[1], folder / f"worker{item[0] % 2}"), enumerate(todo))):
+                cache[key(todo[number])] = result
+                history.append(result)
+                log(f"  {len(history):4d} score {result['score']:+.4f} " + " ".join(
+                    f"{corner}:{figures['gain_db']:.2f}dB/{figures['bw_ghz']:.2f}GHz/{figures['range_db']:.1f}dB/"
+                    f"{figures['idd_ma']:.2f}mA/{figures['vds_min']:.3f}V" for corner, figures in result["chosen"].items()))
+        return [cache[key(point)] for point in points]
+
+    best = run([START])[0]
+    for number in range(rounds):
+        improved = False
+        for name, steps in STEPS.items():
+            here = steps.index(best["point"][name]) if best["point"][name] in steps else 0
+            neighbours = []
+            for offset in (-1, 1):
+                if 0 <= here + offset < len(steps):
+                    neighbours.append(dict(best["point"], **{name: steps[here + offset]}))
+            for result in run(neighbours):
+                if result["score"] > best["score"] + 1e-4:
+                    best, improved = result, True
+                    log(f"round {number}: {name} -> {result['point'][name]}, score {result['score']:+.4f}")
+        if not improved:
+            break
+    return best, history
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sizing search over the chain")
+    parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--rounds", type=int, default=6)
+    parser.add_argument("--record", default="designs/vga/sizing_search.json")
+    args = parser.parse_args(argv)
+
+    def log(text):
+        print(text, flush=True)
+
+    best, history = search(args.out, args.rounds, log)
+    record = {"generated": "by python -m designs.vga.search; do not edit",
+              "targets": TARGETS, "limits": LIMITS, "front_corners": FRONT, "trims": list(chain.TRIMS),
+              "best": {"point": best["point"], "score": best["score"], "chosen": best["chosen"]},
+              "evaluated": [{"point": result["point"], "score": result["score"], "points": result["points"]}
+                            for result in history]}
+    Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
+    log(f"best score {best['score']:+.4f}: {best['point']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
