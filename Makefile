@@ -9,7 +9,7 @@ LOCK ?= ../shared/lock
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all views test check check-layout gmid-tables signoff pending lock tools clean
+.PHONY: all views test check check-layout gmid-tables sizing sizing-search sizing-report signoff pending lock tools clean
 
 all: views
 
@@ -30,6 +30,20 @@ test: $(VENV)/installed
 gmid-tables: $(VENV)/installed
 	$(PY) -m doltile.gmid --out data/gmid --work build/gmid
 
+# Chain of the chosen sizing at every corner and crossing, with its hand figures
+sizing: $(VENV)/installed
+	$(PY) -m designs.vga.sizing check --out build/sizing/check
+
+# The search behind the chosen sizing, outside CI
+sizing-search: $(VENV)/installed
+	$(PY) -m designs.vga.search --out build/sizing/search
+
+# Tables of doc/sizing.rst
+sizing-report: $(VENV)/installed
+	$(PY) -m designs.vga.sizing check --out build/sizing/check --report
+	$(PY) -m designs.vga.sizing law --out build/sizing/law --report
+	$(PY) -m designs.vga.sizing front --report
+
 # Symmetry and guard-ring checks on what build/ holds now
 check-layout: $(VENV)/installed
 	$(PY) -m doltile.checks --build build
@@ -37,6 +51,7 @@ check-layout: $(VENV)/installed
 # Run sign-off even when the layout checks fail, so that one run shows both
 check: tools test views
 	@status=0; $(MAKE) --no-print-directory check-layout || status=$$?; \
+	$(MAKE) --no-print-directory sizing || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

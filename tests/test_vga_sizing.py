@@ -177,3 +177,48 @@ def test_search_design_keeps_its_tails_inside_the_nominal():
     design = search.design_of(search.START)
     tails = sum(2 * stage.tail for stage in design.stages)
     assert tails == pytest.approx(search.TAILS_AT_NOMINAL)
+
+
+def corner(gain, bw, idd, vds=0.45, range_db=10.8):
+    return {"gain_db": gain, "bw_ghz": bw, "idd_ma": idd, "vds_min": vds, "range_db": range_db}
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_of_the_front_corners_in_both_orders(order):
+    figures = {"a": corner(16.8, 2.3, 7.5, 0.44, 10.4), "b": corner(16.2, 2.6, 7.7, 0.47, 11.0)}
+    worst = search.worst({name: figures[name] for name in order})
+    assert worst == {"gain_db": 16.2, "range_db": 10.4, "bw_ghz": 2.3, "idd_ma": 7.7, "vds_min": 0.44}
+
+
+def evaluated(name, gain, bw):
+    """One evaluated design whose three front corners all give these figures at every trim."""
+    point = dict(search.START, rl12=name)
+    points = [dict(corner(gain, bw, 7.5), trim=1.0, vtail_min=point["vtail"]) for _ in range(2)]
+    return {"point": point, "points": {corner_name: points for corner_name in search.FRONT}}
+
+
+def test_final_pick_meets_targets_first():
+    designs = [evaluated(300, 17.5, 2.3), evaluated(320, 16.6, 2.45), evaluated(340, 16.55, 2.41)]
+    best, met = search.final_pick(designs)
+    assert met and best["entry"]["point"]["rl12"] == 320
+    best, met = search.final_pick(designs[::-1])
+    assert met and best["entry"]["point"]["rl12"] == 320
+
+
+def test_final_pick_falls_back_to_the_limits():
+    print("no design meets 16.5 dB and 2.4 GHz, so the largest smallest margin to 16 dB and 2 GHz wins")
+    designs = [evaluated(300, 16.3, 2.05), evaluated(320, 16.4, 2.1)]
+    for order in (designs, designs[::-1]):
+        best, met = search.final_pick(order)
+        assert not met and best["entry"]["point"]["rl12"] == 320
+
+
+def test_front_keeps_only_points_inside_the_limits():
+    print("points above 8 mA or below 0.42 V on a pair stay off the front")
+    inside = dict(corner(16.0, 2.5, 7.9), trim=1.0)
+    over = dict(corner(17.0, 2.6, 8.01), trim=1.05)
+    low = dict(corner(17.5, 2.7, 7.5, vds=0.419), trim=0.9)
+    entry = {"point": search.START, "points": {name: [inside, over, low] for name in search.FRONT}}
+    for name, found in search.fronts([entry]).items():
+        assert found["inside"] == 1
+        assert [point["gain_db"] for point in found["front"]] == [16.0]

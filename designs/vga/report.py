@@ -72,19 +72,14 @@ def law_table(results):
 def front_table(record):
     """Front of gain against bandwidth inside the supply limit at each front corner."""
     text = ""
-    for corner in record["front_corners"]:
-        points = []
-        for entry in record["evaluated"]:
-            for point in entry["points"][corner]:
-                if point["idd_ma"] <= search.LIMITS["idd_ma"] and point["vds_min"] >= search.VDS_LEAST:
-                    points.append(dict(point, evaluation=entry))
-        front = general.front(points)
+    for corner, load_code in record["front_corners"].items():
+        entry = record["fronts"][corner]
         rows = [[f"{point['gain_db']:.2f}", f"{point['bw_ghz']:.3f}", f"{point['range_db']:.2f}",
-                 f"{point['idd_ma']:.2f}", f"{point['vds_min']:.3f}", _short(point["evaluation"]["point"])]
-                for point in front]
-        text += f"{corner} (load code {record['front_corners'][corner]}), {len(points)} points inside 8 mA " \
-                f"with 0.42 V on every pair\n\n"
-        text += table(["Gain (dB)", "-3 dB (GHz)", "Range (dB)", "Supply (mA)", "Least pair Vds (V)", "Point"],
+                 f"{point['idd_ma']:.2f}", f"{point['vds_min']:.3f}", _short(point["design"])]
+                for point in entry["front"]]
+        text += f"{corner} (load code {load_code}): {entry['inside']} points inside 8 mA with 0.42 V on " \
+                f"every pair\n\n"
+        text += table(["Gain (dB)", "-3 dB (GHz)", "Range (dB)", "Supply (mA)", "Least pair Vds (V)", "Design"],
                       rows) + "\n"
     return text
 

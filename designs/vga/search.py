@@ -9,6 +9,7 @@ from dataclasses import asdict, replace
 from pathlib import Path
 
 from designs.vga import chain
+from doltile import sizing as general
 
 # Targets of the sizing and the specification's limits
 TARGETS = {"gain_db": 16.5, "range_db": 10.5, "bw_ghz": 2.4, "idd_ma": 7.8}
@@ -36,10 +37,18 @@ STEPS = {
 }
 
 START = {"finger_w": 1.375, "fingers12": 16, "fingers3": 16, "rl12": 330, "rl3": 330, "share3": 1.0,
-         "rs": 10, "couple_units": 4, "bottom_to_driver": True, "vtail": 0.2, "neutralise": False, "ratio": 2.5}
+         "rs": 10, "couple_units": 4, "bottom_to_driver": True, "vtail": 0.2, "neutralise": False, "ratio": 2.5,
+         "switch_w": 2.0}
 STEPS["finger_w"] = sorted(set(STEPS["finger_w"] + [START["finger_w"]]))
 STEPS["rl12"] = sorted(set(STEPS["rl12"] + [START["rl12"]]))
 STEPS["rl3"] = sorted(set(STEPS["rl3"] + [START["rl3"]]))
+STEPS["switch_w"] = [1.0, 1.5, 2.0, 3.0]
+
+# Finer steps for a second pass from the first pass's best point
+FINE = dict(STEPS, finger_w=[1.25, 1.375, 1.5, 1.625, 1.75],
+            rl12=list(range(290, 361, 5)), rl3=list(range(290, 371, 5)),
+            share3=[0.8, 0.9, 1.0, 1.1, 1.2, 1.3], rs=[3, 3.5, 4, 4.5], couple_units=[3, 4, 5, 6],
+            vtail=[0.15, 0.16, 0.175, 0.19], ratio=[2.1, 2.2, 2.3, 2.4], switch_w=[1.0, 1.5, 2.0, 3.0])
 
 
 def design_of(point):
@@ -53,7 +62,8 @@ def design_of(point):
         stages.append(chain.Stage(w=w, units=fingers // 4, nf=4, rl=rl, rs=point["rs"], tail=tail,
                                   neutralise=point["neutralise"]))
     return chain.Design(stages=tuple(stages), couple_units=point["couple_units"],
-                        bottom_to_driver=point["bottom_to_driver"], vtail=point["vtail"], ratio=point["ratio"])
+                        bottom_to_driver=point["bottom_to_driver"], vtail=point["vtail"], ratio=point["ratio"],
+                        switch_w=point.get("switch_w", 2.0))
 
 
 def corner_points(design, corner, load_code, folder):
@@ -104,8 +114,8 @@ def evaluate(point, folder):
     return {"point": point, "score": score, "chosen": chosen, "points": results}
 
 
-def search(folder, rounds, log):
-    """Coordinate search from the first budget, one variable at a time, by count of rounds."""
+def search(folder, rounds, log, start=START, steps=STEPS):
+    """Coordinate search from a start point, one variable at a time, by count of rounds."""
     folder = Path(folder)
     history = []
     cache = {}
@@ -125,15 +135,15 @@ def search(folder, rounds, log):
                     f"{figures['idd_ma']:.2f}mA/{figures['vds_min']:.3f}V" for corner, figures in result["chosen"].items()))
         return [cache[key(point)] for point in points]
 
-    best = run([START])[0]
+    best = run([start])[0]
     for number in range(rounds):
         improved = False
-        for name, steps in STEPS.items():
-            here = steps.index(best["point"][name]) if best["point"][name] in steps else 0
+        for name, values in steps.items():
+            here = min(range(len(values)), key=lambda index: abs(float(values[index]) - float(best["point"][name])))
             neighbours = []
             for offset in (-1, 1):
-                if 0 <= here + offset < len(steps):
-                    neighbours.append(dict(best["point"], **{name: steps[here + offset]}))
+                if 0 <= here + offset < len(values) and values[here + offset] != best["point"][name]:
+                    neighbours.append(dict(best["point"], **{name: values[here + offset]}))
             for result in run(neighbours):
                 if result["score"] > best["score"] + 1e-4:
                     best, improved = result, True
@@ -143,24 +153,90 @@ def search(folder, rounds, log):
     return best, history
 
 
+def worst(chosen):
+    """A design's figures: the worst of its front corners."""
+    return {"gain_db": min(figures["gain_db"] for figures in chosen.values()),
+            "range_db": min(figures["range_db"] for figures in chosen.values()),
+            "bw_ghz": min(figures["bw_ghz"] for figures in chosen.values()),
+            "idd_ma": max(figures["idd_ma"] for figures in chosen.values()),
+            "vds_min": min(figures["vds_min"] for figures in chosen.values())}
+
+
+def final_pick(evaluated):
+    """The design meeting every target with the most margin, else the most margin to the limits."""
+    targets = {name: ("max" if name == "idd_ma" else "min", value) for name, value in TARGETS.items()}
+    targets["vds_min"] = ("min", VDS_LEAST)
+    limits = {name: ("max" if name == "idd_ma" else "min", value) for name, value in LIMITS.items()}
+    limits["vds_min"] = ("min", VDS_LEAST)
+    designs = []
+    for entry in evaluated:
+        chosen = {corner: corner_choice(points, entry["point"]["vtail"]) for corner, points in entry["points"].items()}
+        designs.append(dict(worst(chosen), entry=entry, chosen=chosen))
+    best, met = general.pick(designs, targets, limits)
+    return best, met
+
+
+def fronts(evaluated):
+    """Front of gain against bandwidth at each front corner, over every design and trim inside the limits."""
+    result = {}
+    for corner in FRONT:
+        points = []
+        for entry in evaluated:
+            for point in entry["points"][corner]:
+                if point["idd_ma"] <= LIMITS["idd_ma"] and point["vds_min"] >= VDS_LEAST:
+                    points.append(dict(point, design=entry["point"]))
+        result[corner] = {"inside": len(points), "front": general.front(points)}
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizing search over the chain")
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--rounds", type=int, default=6)
     parser.add_argument("--record", default="designs/vga/sizing_search.json")
+    parser.add_argument("--full", default="build/sizing/search_full.json", help="every point of every design")
+    parser.add_argument("--again", help="pick again from the designs of an earlier record, without simulating")
+    parser.add_argument("--fine-from", help="run only the finer pass, from the best design of an earlier record")
     args = parser.parse_args(argv)
 
     def log(text):
         print(text, flush=True)
 
-    best, history = search(args.out, args.rounds, log)
+    if args.again:
+        evaluated = json.loads(Path(args.again).read_text())["evaluated"]
+        log(f"pick again from the {len(evaluated)} designs of {args.again}")
+    elif args.fine_from:
+        evaluated = json.loads(Path(args.fine_from).read_text())["evaluated"]
+        best = max(evaluated, key=lambda entry: entry["score"])
+        start = dict(START, **best["point"])
+        log(f"finer steps from the best of {args.fine_from}: {start}")
+        _, finer = search(args.out, args.rounds, log, start=start, steps=FINE)
+        evaluated += [{"point": result["point"], "score": result["score"], "points": result["points"]}
+                      for result in finer]
+    else:
+        _, history = search(args.out, args.rounds, log)
+        evaluated = [{"point": result["point"], "score": result["score"], "points": result["points"]}
+                     for result in history]
+        best = max(history, key=lambda result: result["score"])
+        log(f"second pass, finer steps, from {best['point']}")
+        _, finer = search(args.out, args.rounds, log, start=best["point"], steps=FINE)
+        evaluated += [{"point": result["point"], "score": result["score"], "points": result["points"]}
+                      for result in finer]
+    best, met = final_pick(evaluated)
+    full = {"generated": "by python -m designs.vga.search; do not edit", "evaluated": evaluated}
+    Path(args.full).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.full).write_text(json.dumps(full) + "\n")
     record = {"generated": "by python -m designs.vga.search; do not edit",
               "targets": TARGETS, "limits": LIMITS, "front_corners": FRONT, "trims": list(chain.TRIMS),
-              "best": {"point": best["point"], "score": best["score"], "chosen": best["chosen"]},
-              "evaluated": [{"point": result["point"], "score": result["score"], "points": result["points"]}
-                            for result in history]}
+              "best": {"point": best["entry"]["point"], "meets_targets": met, "chosen": best["chosen"],
+                       "worst": {name: best[name] for name in ("gain_db", "range_db", "bw_ghz", "idd_ma", "vds_min")}},
+              "fronts": fronts(evaluated),
+              "designs": [{"point": entry["point"], "score": round(entry["score"], 5)} for entry in evaluated]}
     Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
-    log(f"best score {best['score']:+.4f}: {best['point']}")
+    state = "meets every target" if met else "meets no target set; chosen by the largest smallest margin to the limits"
+    log(f"chosen design ({state}): {best['entry']['point']}")
+    log("worst over the front corners: " + ", ".join(f"{name} {best[name]:.3f}" for name in
+                                                    ("gain_db", "range_db", "bw_ghz", "idd_ma", "vds_min")))
     return 0
 
 

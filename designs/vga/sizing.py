@@ -5,9 +5,11 @@ import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 from designs.vga import chain, search
+from designs.vga import report as tables
 from doltile import calibrate
 from doltile import sizing as general
 
@@ -239,7 +241,8 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CHECKED))
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--record", default=str(RECORD))
-    parser.add_argument("--write", action="store_true", help="write the tables under doc/generated")
+    parser.add_argument("--report", action="store_true",
+                        help="write the tables under doc/generated; misses are printed and do not fail the run")
     args = parser.parse_args(argv)
     design_ = design(args.record)
 
@@ -247,23 +250,21 @@ def main(argv=None):
         print(json.dumps(sizes(design_), indent=1))
         return 0
     if args.command == "front":
-        from designs.vga import report
-        text = report.front_table(record(args.record))
+        text = tables.front_table(record(args.record))
         print(text)
-        if args.write:
-            report.write(GENERATED / "front.rst", text, "python -m designs.vga.sizing front --write")
+        if args.report:
+            tables.write(GENERATED / "front.rst", text, "python -m designs.vga.sizing front --report")
         return 0
     corners = args.corners.split(",")
     for corner in corners:
         if corner not in chain.CORNERS:
             raise SizingCheckError(f"unknown corner {corner}")
     if args.command == "law":
-        from designs.vga import report
         results = law_study(design_, corners, Path(args.out))
-        text = report.law_table(results)
+        text = tables.law_table(results)
         print(text)
-        if args.write:
-            report.write(GENERATED / "law.rst", text, "python -m designs.vga.sizing law --write")
+        if args.report:
+            tables.write(GENERATED / "law.rst", text, "python -m designs.vga.sizing law --report")
         return 0
 
     # Chain at every corner, two corners at a time
@@ -277,28 +278,35 @@ def main(argv=None):
         result["vtail_target"] = design_.vtail
         hand = recompute(design_, result["corner"], result)
         hands[result["corner"]] = hand
+        print(f"  {result['corner']:12s} load {result['load_code']} trim {result['trim']}: "
+              f"gain target {TARGETS['gain_db']} hand {hand['gain_db']:.2f} simulated {result['gain_db']:.2f} dB, "
+              f"-3 dB target {TARGETS['bw_ghz']} hand {hand['bw_ghz']:.3f} simulated {result['bw_ghz']:.3f} GHz, "
+              f"range {result['range_db']:.2f} dB, supply {result['idd_ma']:.2f} mA, "
+              f"least pair {result['vds_min']:.3f} V, least tail {result['vtail_min']:.3f} V", flush=True)
         for key, value, target in misses(result, hand):
             state = "listed in signoff/pending" if key in listed else "MISS"
             print(f"  {key}: {value:.4g} against {target:.4g} ({state})")
             if key not in listed:
                 failed.append(key)
-    from designs.vga import report
-    text = report.chain_table(results, hands)
+    text = tables.chain_table(results, hands)
     print(text)
-    if args.write:
-        report.write(GENERATED / "chain.rst", text, "python -m designs.vga.sizing check --write")
-        (Path(args.out)).mkdir(parents=True, exist_ok=True)
+    if args.report:
+        tables.write(GENERATED / "chain.rst", text, "python -m designs.vga.sizing check --report")
+    Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "chain.json").write_text(json.dumps(results, indent=1, default=str))
-    if failed:
+    if failed and not args.report:
         print(f"sizing check: {len(failed)} figures miss their targets and are not listed", flush=True)
         return 1
+    if failed:
+        print(f"sizing check: {len(failed)} figures miss their targets and are not listed (tables only)", flush=True)
+        return 0
     print("sizing check: every figure meets its target or is listed in signoff/pending", flush=True)
     return 0
 
 
 def law_study(design_, corners, folder):
     """Gain over the codes for the exponential law, a ratio of 2.2, and a law linear in the code."""
-    from dataclasses import replace
+
     results = []
 
     def one(corner):
