@@ -144,9 +144,21 @@ class Load:
 def rs_width(rs, corner="res_wcs"):
     """Width of the degeneration rppd, 2 rs between the two sources, at the least length."""
     sheet = RPPD_SHEET[corner]
-    # 2 rs = sheet l / (w + widen) + 2 head / w, solved for w
+    # 2 rs = sheet l / (w + widen) + 2 head / w, solved for w. Round to 10 nm,
+    # because the layout centres the heads on a track and needs w / 2 on the grid.
     width = (sheet * RPPD_LEAST_L + 2 * RPPD_HEAD) / (2 * rs)
-    return max(RPPD_LEAST_W, round(width / 0.005) * 0.005)
+    return max(RPPD_LEAST_W, round(round(width / 0.01) * 0.01, 4))
+
+
+def neutral_side(stage):
+    """Side of each cross-coupled MIM of a neutralised stage, or None.
+
+    It copies the pair's Cgd, about 0.45 fF/um at the operating point, and
+    keeps the kit's least MIM width.
+    """
+    if not stage.neutralise:
+        return None
+    return max(1.14, round(round(math.sqrt(0.45 * stage.w / 1.5) / 0.005) * 0.005, 4))
 
 
 def _fmt(value):
@@ -170,8 +182,7 @@ def stage_netlist(name, stage, design):
                          f"l={_fmt(SWITCH_L)}u ng=1")
             lines.append(f"XRB{side}{branch} {node} {out} vss rppd w={_fmt(BRANCH_W)}u l={_fmt(load.branch_l)}u")
     if stage.neutralise:
-        # Cross-coupled MIM of the pair's Cgd, about 0.45 fF/um at the operating point
-        side = max(1.14, round(math.sqrt(0.45 * stage.w / 1.5) / 0.005) * 0.005)
+        side = neutral_side(stage)
         lines.append(f"XCNP inp outp cap_cmim w={_fmt(side)}u l={_fmt(side)}u")
         lines.append(f"XCNN inn outn cap_cmim w={_fmt(side)}u l={_fmt(side)}u")
     lines.append(f".ends {name}")

@@ -95,6 +95,8 @@ def sizes(design_=None, table=None):
                      "switch_w": design_.switch_w, "switch_l": chain.SWITCH_L},
             "rs": {"w": chain.rs_width(stage.rs), "l": chain.RPPD_LEAST_L, "ohm_a_side_wcs": stage.rs},
             "neutralise": stage.neutralise,
+            "neutral_cap": ({"w": chain.neutral_side(stage), "l": chain.neutral_side(stage)}
+                            if stage.neutralise else None),
         })
     return {
         "stages": stages,
