@@ -8,6 +8,15 @@ class PlacementError(ValueError):
     pass
 
 
+def pin_fields(pin, stub=None, cuts=None):
+    """(tile, port, column, stub, cuts) of a route pin, with the route's stub and cuts where the pin gives none."""
+    if not isinstance(pin, (tuple, list)) or len(pin) not in (2, 3, 5):
+        raise PlacementError(f"pin {pin} is not (tile, port), (tile, port, column) "
+                             "or (tile, port, column, stub, cuts)")
+    tile, port, column, own_stub, own_cuts = (list(pin) + [None, None, None])[:5]
+    return tile, port, column, stub if own_stub is None else own_stub, cuts if own_cuts is None else own_cuts
+
+
 @dataclass
 class Tile:
     """One primitive instance at (x, y) in um, with the net on each of its ports."""
@@ -21,17 +30,28 @@ class Tile:
 RING = "ring"
 
 
+ROUTE_WIDTH = 0.2
+
+
 @dataclass
 class Route:
     """A net joined on a Metal3 track, reached from each pin by a Metal2 track.
 
     A pin is (tile name, port), or (tile name, port, column) to fix its Metal2
-    track. Tracks are counted in grid pitches from the cell's bottom edge
-    (Metal3) and left edge (Metal2), guard ring included.
+    track, or (tile name, port, column, stub, cuts) to give that pin its own
+    stub width and cut count (column may be None). Tracks are counted in grid
+    pitches from the cell's bottom edge (Metal3) and left edge (Metal2), guard
+    ring included.
+
+    width is the Metal3 track's width about its grid line, stub the width of
+    each Metal2 stub, and cuts the number of cuts in every via array.
     """
     net: str
     pins: list
     track: int
+    width: float = ROUTE_WIDTH
+    stub: float = ROUTE_WIDTH
+    cuts: int = 1
 
 
 @dataclass
@@ -39,12 +59,15 @@ class Rail:
     """A supply net on a Metal4 rail across the whole cell, tapped from each pin.
 
     Pins are given as for a route; the tile name "ring" stands for the guard
-    ring. Each pin reaches the rail by a Metal2 stub and a Via2 and Via3 stack.
+    ring. Each pin reaches the rail by a Metal2 stub and a Via2 and Via3 stack,
+    stub wide and of cuts cuts in each array.
     """
     net: str
     pins: list
     track: int
     width: float = 0.96
+    stub: float = ROUTE_WIDTH
+    cuts: int = 1
 
 
 @dataclass
@@ -95,9 +118,9 @@ class Placement:
             nets.add(self.ring.net)
         for route in self.routes + self.rails:
             for pin in route.pins:
-                if len(pin) not in (2, 3):
-                    raise PlacementError(f"{self.name}: route {route.net} has a pin {pin} that is not "
-                                         "(tile, port) or (tile, port, column)")
+                if not isinstance(pin, (tuple, list)) or len(pin) not in (2, 3, 5):
+                    raise PlacementError(f"{self.name}: route {route.net} has a pin {pin} that is not (tile, port), "
+                                         "(tile, port, column) or (tile, port, column, stub, cuts)")
                 tile_name, port = pin[:2]
                 if tile_name == RING and isinstance(route, Rail):
                     found = self.ring.net if self.ring and port == "tie" else None
@@ -122,10 +145,11 @@ class Placement:
             "tiles": [{"name": tile.name, "primitive": type(tile.primitive).__name__,
                        "params": tile.primitive.params, "x": tile.x, "y": tile.y, "nets": tile.nets}
                       for tile in self.tiles],
-            "routes": [{"net": route.net, "pins": [list(pin) for pin in route.pins], "track": route.track}
+            "routes": [{"net": route.net, "pins": [list(pin) for pin in route.pins], "track": route.track,
+                        "width": route.width, "stub": route.stub, "cuts": route.cuts}
                        for route in self.routes],
             "rails": [{"net": rail.net, "pins": [list(pin) for pin in rail.pins], "track": rail.track,
-                       "width": rail.width} for rail in self.rails],
+                       "width": rail.width, "stub": rail.stub, "cuts": rail.cuts} for rail in self.rails],
             "ring": {"kind": self.ring.kind, "net": self.ring.net} if self.ring else None,
             "group_members": [{"name": group.name, "members": dict(group.members)} for group in self.groups],
         }

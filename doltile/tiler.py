@@ -8,10 +8,11 @@ import klayout.db as db
 
 from . import tech as techmod
 from . import wires
-from .placement import RING, PlacementError
+from .placement import RING, ROUTE_WIDTH, PlacementError, pin_fields
 from .primitives import GuardRing
 
-ROUTE_WIDTH = 0.2
+# Cut size, space, and space in an array of more than 3 by 3, by via layer
+VIA_RULES = {"Via1": ("V1.a", "V1.b", "V1.b1"), "Via2": ("Vn.a", "Vn.b", "Vn.b1")}
 
 
 class TilerError(ValueError):
@@ -101,11 +102,16 @@ def build(placement, tech=None):
                              f"not whole grid pitches")
         drawn[tile.name] = (tile.x, tile.y, cell)
     names = list(drawn)
+    holes = {tile.name: _hole(tile, drawn[tile.name]) for tile in placement.tiles
+             if isinstance(tile.primitive, GuardRing)}
     for i, first in enumerate(names):
         x1, y1, a = drawn[first]
         for second in names[i + 1:]:
             x2, y2, b = drawn[second]
             if x1 < x2 + b.width - 1e-6 and x2 < x1 + a.width - 1e-6 and y1 < y2 + b.height - 1e-6 and y2 < y1 + a.height - 1e-6:
+                if _inside((x2, y2, x2 + b.width, y2 + b.height), holes.get(first)) \
+                        or _inside((x1, y1, x1 + a.width, y1 + a.height), holes.get(second)):
+                    continue
                 raise TilerError(f"{placement.name}: tiles {first} and {second} overlap")
     _check_abutment(placement, drawn, layout, tech)
     width = round(max(x + c.width for x, y, c in drawn.values()), 4)
@@ -138,6 +144,20 @@ def build(placement, tech=None):
     return built
 
 
+def _hole(tile, placed):
+    """The region that a ring tile encloses, in placement um."""
+    x, y, _ = placed
+    band = tile.primitive.band
+    return (round(x + band, 4), round(y + band, 4), round(x + band + tile.primitive.width, 4),
+            round(y + band + tile.primitive.height, 4))
+
+
+def _inside(box, hole):
+    if hole is None:
+        return False
+    return hole[0] - 1e-6 <= box[0] and hole[1] - 1e-6 <= box[1] and box[2] <= hole[2] + 1e-6 and box[3] <= hole[3] + 1e-6
+
+
 def _check_abutment(placement, drawn, layout, tech):
     """Metal that meets across a tile edge must be pins of one net on both sides."""
     tiles = {tile.name: tile for tile in placement.tiles}
@@ -168,19 +188,22 @@ def _check_abutment(placement, drawn, layout, tech):
                                          f"with nets {sorted(nets_first) or ['unnamed']} and {sorted(nets) or ['unnamed']}")
 
 
-def _pin_box(built, placement, tile_name, port):
+def _pin_shapes(built, placement, tile_name, port):
+    """Every pin shape of a tile's port as (layer, box) in top-cell um, the first one first."""
     if tile_name == RING:
         if built.ring is None:
             raise TilerError(f"{placement.name}: a rail reaches the ring, but the placement has none")
-        pin = built.ring.pins_of("tie")[0]
-        return pin.layer, pin.box
+        return [(pin.layer, pin.box) for pin in built.ring.pins_of("tie")]
     x, y, drawn = built.tiles[tile_name]
     pins = drawn.pins_of(port)
     if not pins:
         raise TilerError(f"{placement.name}: tile {tile_name} has no pin shape for port {port}")
-    pin = pins[0]
-    left, bottom, right, top = pin.box
-    return pin.layer, (round(left + x, 4), round(bottom + y, 4), round(right + x, 4), round(top + y, 4))
+    return [(pin.layer, (round(pin.box[0] + x, 4), round(pin.box[1] + y, 4), round(pin.box[2] + x, 4),
+                         round(pin.box[3] + y, 4))) for pin in pins]
+
+
+def _pin_box(built, placement, tile_name, port):
+    return _pin_shapes(built, placement, tile_name, port)[0]
 
 
 def _layer(built, tech, name, purpose="drawing"):
@@ -212,7 +235,7 @@ def _track_y(built, placement, net, track, tech):
 
 def _pin_label(network, pin):
     label = ".".join(str(part) for part in pin[:2])
-    if len(pin) == 3:
+    if len(pin) >= 3 and pin[2] is not None:
         label += f"@{pin[2]}"
     taken = {terminal.label for terminal in network.pins}
     if label in taken:
@@ -220,66 +243,199 @@ def _pin_label(network, pin):
     return label
 
 
-def _stub(built, placement, net, pin, track_y, tech, network):
-    """Metal2 from a pin to a track height, with a Via1 where the pin is Metal1 and a Via2 on the track.
+def _fit(room, size, space):
+    if room < size - 1e-9:
+        return 0
+    return int(math.floor((room - size) / (size + space) + 1e-9)) + 1
 
-    The pieces it draws go into the route's network, from the via on the pin
-    up to the Metal3 node on the track.
+
+def _array(tech, layer, cuts, centre, room):
+    """Boxes of `cuts` cuts in rows about a centre, inside room (width, height), or None where they do not fit.
+
+    Rows are filled first. An array of more than 3 by 3 cuts takes the wider space.
+    """
+    size, space, wide = (tech.rule(name) for name in VIA_RULES[layer])
+    for gap in (space, wide):
+        across = min(cuts, _fit(room[0], size, gap))
+        if not across:
+            return None
+        rows = math.ceil(cuts / across)
+        if rows > _fit(room[1], size, gap):
+            return None
+        if rows <= 3 or across <= 3 or gap == wide:
+            break
+    step = size + gap
+    cx, cy = centre
+    boxes = []
+    for row in range(rows):
+        count = min(across, cuts - row * across)
+        y = cy + (row - (rows - 1) / 2) * step
+        for column in range(count):
+            x = cx + (column - (count - 1) / 2) * step
+            left, bottom = tech.snap(x - size / 2 - tech.grid / 2), tech.snap(y - size / 2 - tech.grid / 2)
+            boxes.append((left, bottom, round(left + size, 4), round(bottom + size, 4)))
+    return boxes
+
+
+def _span(boxes):
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+def _encloses(metal, inner, side, end):
+    """A metal box holds a via array with end caps on two opposite sides and the side rule on the others."""
+    x = min(inner[0] - metal[0], metal[2] - inner[2])
+    y = min(inner[1] - metal[1], metal[3] - inner[3])
+    return (x >= end - 1e-9 and y >= side - 1e-9) or (y >= end - 1e-9 and x >= side - 1e-9)
+
+
+def _centre(low, high):
+    return (low + high) / 2
+
+
+@dataclass
+class Reach:
+    """How one pin joins its track: the x of its Metal3 node, its Via2 cuts, and its Metal2 (stub or cuts)."""
+    x: float
+    cuts: list
+    stub: tuple
+
+
+def _direct(tech, box, x, stub, band, cuts):
+    """A Via2 array straight onto a Metal2 pin under the track, or None."""
+    rule = tech.rule
+    low, high = band
+    region = (max(box[0], x - stub / 2), max(box[1], low), min(box[2], x + stub / 2), min(box[3], high))
+    if region[2] <= region[0] or region[3] <= region[1]:
+        return None
+    centre = (_centre(region[0], region[2]), _centre(region[1], region[3]))
+    for end_y in (rule("Vn.c"), rule("Vn.c1")):
+        room = (region[2] - region[0] - 2 * rule("Vn.c"), region[3] - region[1] - 2 * end_y)
+        boxes = _array(tech, "Via2", cuts, centre, room)
+        if boxes and _encloses(box, _span(boxes), rule("Vn.c"), rule("Vn.c1")):
+            return boxes
+    return None
+
+
+def _landing(tech, layer, box, x, stub, cuts):
+    """The Via1 array under a stub on a Metal1 pin, or [] for a Metal2 pin, or None where the stub cannot land."""
+    rule = tech.rule
+    if layer == "Metal2":
+        margin = min(stub / 2, rule("Vn.a") / 2 + rule("Mn.c"))
+        return [] if box[0] + margin <= x + 1e-9 and x + margin <= box[2] + 1e-9 else None
+    left = max(box[0] + rule("V1.c"), x - stub / 2 + rule("Mn.c"))
+    right = min(box[2] - rule("V1.c"), x + stub / 2 - rule("Mn.c"))
+    if right <= left:
+        return None
+    room = (right - left, box[3] - box[1] - 2 * rule("V1.c1"))
+    return _array(tech, "Via1", cuts, (_centre(left, right), _centre(box[1], box[3])), room)
+
+
+def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_count, tech, network):
+    """Join one pin to its track: straight down with a Via2 array where its Metal2 lies under the
+    track, else by a Metal2 stub with a Via1 array on a Metal1 pin and a Via2 array on the track.
+
+    Every piece drawn goes into the route's network, from the pin's node up to the Metal3 node on the track.
     """
     rule = tech.rule
     pitch = tech.pitch
-    half = rule("V1.a") / 2
-    tile_name, port = pin[:2]
-    layer, (left, bottom, right, top) = _pin_box(built, placement, tile_name, port)
-    if layer not in ("Metal1", "Metal2"):
+    tile_name, port, column, stub, cuts = pin_fields(pin, stub_width, cut_count)
+    if not (isinstance(cuts, int) and not isinstance(cuts, bool) and cuts >= 1):
+        raise TilerError(f"{placement.name}: route {net} asks for {cuts} cuts at {tile_name}.{port}, "
+                         "not a count of at least 1")
+    if not (isinstance(stub, (int, float)) and stub >= rule("Mn.a") - 1e-9 and tech.on_grid(stub / 2)):
+        raise TilerError(f"{placement.name}: route {net} has a stub of {stub} um at {tile_name}.{port}, "
+                         f"below Mn.a or not a multiple of {2 * tech.grid:g} um")
+    band = (round(track_y - band_width / 2, 4), round(track_y + band_width / 2, 4))
+    shapes = [shape for shape in _pin_shapes(built, placement, tile_name, port) if shape[0] in ("Metal1", "Metal2")]
+    if not shapes:
+        layer = _pin_box(built, placement, tile_name, port)[0]
         raise TilerError(f"{placement.name}: pin {tile_name}.{port} is on {layer}, not Metal1 or Metal2")
 
-    # Grid line through the pin with room for a via: the given column, or the nearest to its centre
-    margin = half + (rule("V1.c") if layer == "Metal1" else rule("Mn.c"))
-    lines = list(range(math.ceil((left + margin) / pitch - 1e-6), math.floor((right - margin) / pitch + 1e-6) + 1))
-    if len(pin) == 3:
-        if pin[2] not in lines:
-            raise TilerError(f"{placement.name}: Metal2 track {pin[2]} of {net} does not cross pin {tile_name}.{port} "
-                             "with room for a via")
-        column = pin[2]
-    elif lines:
-        centre = (left + right) / 2 / pitch
-        column = min(lines, key=lambda line: (abs(line - centre), line))
+    # Cuts onto the track at the foot of a stub
+    up_room = (stub - 2 * rule("Mn.c"), band_width - 2 * rule("Mn.c"))
+
+    def options(layer, box, line):
+        x = round(line * pitch, 4)
+        if layer == "Metal2":
+            direct = _direct(tech, box, x, stub, band, cuts)
+            if direct:
+                return ("direct", direct)
+        landing = _landing(tech, layer, box, x, stub, cuts)
+        if landing is None:
+            return None
+        up = _array(tech, "Via2", cuts, (x, track_y), up_room)
+        return ("stub", landing, up) if up else None
+
+    # The given column on the shape nearest the track, or the first shape's line nearest its centre
+    chosen = None
+    if column is not None:
+        found = [(abs(_centre(box[1], box[3]) - track_y), index, layer, box) for index, (layer, box) in enumerate(shapes)
+                 if options(layer, box, column)]
+        if not found:
+            raise TilerError(f"{placement.name}: Metal2 track {column} of {net} does not cross pin {tile_name}.{port} "
+                             "with room for its vias")
+        _, _, layer, box = min(found)
+        chosen = (layer, box, column)
     else:
-        raise TilerError(f"{placement.name}: pin {tile_name}.{port} is crossed by no Metal2 track")
+        layer, box = shapes[0]
+        first, last = math.floor(box[0] / pitch) - 1, math.ceil(box[2] / pitch) + 1
+        centre = _centre(box[0], box[2]) / pitch
+        lines = [line for line in range(first, last + 1) if options(layer, box, line)]
+        if not lines:
+            if layer == "Metal1" and box[3] - box[1] < rule("V1.a") + 2 * rule("V1.c1") - 1e-6:
+                raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
+            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is crossed by no Metal2 track "
+                             f"with room for {cuts} cut{'s' if cuts > 1 else ''}")
+        chosen = (layer, box, min(lines, key=lambda line: (abs(line - centre), line)))
+    layer, box, column = chosen
     x = round(column * pitch, 4)
-    y = round((bottom + top) / 2, 4)
+    option = options(layer, box, column)
     label = _pin_label(network, pin)
-    box = (left, bottom, right, top)
-    up = wires.Piece("Via2", wires.node("Metal2", x, track_y), wires.node("Metal3", x, track_y), cuts=1)
-    if layer == "Metal1":
-        if top - bottom < rule("V1.a") + 2 * rule("V1.c1") - 1e-6:
-            raise TilerError(f"{placement.name}: pin {tile_name}.{port} is too low for a Via1")
-        _rect(built, tech, "Via1", x - half, y - half, x + half, y + half)
-        network.add(wires.Piece("Via1", wires.node("Metal1", x, y), wires.node("Metal2", x, y), cuts=1))
 
-    # Via2 straight onto a Metal2 pin that the track crosses
-    if layer == "Metal2" and bottom + rule("Vn.c") - 1e-6 <= track_y - half and track_y + half <= top - rule("Vn.c") + 1e-6:
-        _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
-        network.add_pin(label, layer, box, (x, track_y))
-        network.add(up)
-        return x, (round(x - half, 4), round(track_y - half, 4), round(x + half, 4), round(track_y + half, 4))
+    # Via2 array straight onto a Metal2 pin under the track
+    if option[0] == "direct":
+        cuts_box = _span(option[1])
+        for cut in option[1]:
+            _rect(built, tech, "Via2", *cut)
+        ax, ay = round(_centre(cuts_box[0], cuts_box[2]), 4), round(_centre(cuts_box[1], cuts_box[3]), 4)
+        network.add_pin(label, layer, box, (ax, ay), stub, cuts)
+        network.add(wires.Piece("Via2", wires.node("Metal2", ax, ay), wires.node("Metal3", ax, ay), cuts=len(option[1])))
+        network.add(wires.Piece("Metal3", wires.node("Metal3", ax, ay), wires.node("Metal3", ax, track_y),
+                                round(abs(ay - track_y), 4), round(cuts_box[2] - cuts_box[0], 4)))
+        return Reach(ax, option[1], cuts_box)
 
-    # Stub with end caps, long enough for the area rule
-    least = rule("Mn.d") / ROUTE_WIDTH
-    low, high = min(y, track_y) - half - rule("Vn.c1"), max(y, track_y) + half + rule("Vn.c1")
+    # Stub with end caps past both via arrays, long enough for the area rule
+    _, landing, up = option
+    y = round(_centre(box[1], box[3]), 4)
+    up_box = _span(up)
+    cap = rule("Vn.c1")
+    if landing:
+        land_box = _span(landing)
+        y = round(_centre(land_box[1], land_box[3]), 4)
+        pin_low, pin_high = land_box[1] - rule("V1.c1"), land_box[3] + rule("V1.c1")
+    else:
+        reach = min(rule("Vn.a") / 2 + cap, (box[3] - box[1]) / 2)
+        pin_low, pin_high = y - reach, y + reach
+    low, high = min(pin_low, up_box[1] - cap), max(pin_high, up_box[3] + cap)
+    least = rule("Mn.d") / stub
     if high - low < least:
         high = low + tech.snap(least)
-    stub = (round(x - ROUTE_WIDTH / 2, 4), round(low, 4), round(x + ROUTE_WIDTH / 2, 4), round(high, 4))
-    _rect(built, tech, "Metal2", *stub)
-    _rect(built, tech, "Via2", x - half, track_y - half, x + half, track_y + half)
+    stub_box = (round(x - stub / 2, 4), round(low, 4), round(x + stub / 2, 4), round(high, 4))
+    _rect(built, tech, "Metal2", *stub_box)
+    for cut in up:
+        _rect(built, tech, "Via2", *cut)
+    for cut in landing:
+        _rect(built, tech, "Via1", *cut)
 
     # Count the stub from via centre to via centre, since its end caps carry no current
-    network.add_pin(label, layer, box, (x, y))
+    network.add_pin(label, layer, box, (x, y), stub, cuts)
+    if landing:
+        network.add(wires.Piece("Via1", wires.node("Metal1", x, y), wires.node("Metal2", x, y), cuts=len(landing)))
     network.add(wires.Piece("Metal2", wires.node("Metal2", x, y), wires.node("Metal2", x, track_y),
-                            round(abs(track_y - y), 4), ROUTE_WIDTH))
-    network.add(up)
-    return x, stub
+                            round(abs(track_y - y), 4), stub))
+    network.add(wires.Piece("Via2", wires.node("Metal2", x, track_y), wires.node("Metal3", x, track_y), cuts=len(up)))
+    return Reach(x, up, stub_box)
 
 
 def _route(built, placement, route, tech):
@@ -288,23 +444,27 @@ def _route(built, placement, route, tech):
     if len(route.pins) < 2:
         raise TilerError(f"{placement.name}: route {route.net} joins fewer than two pins")
     track_y = _track_y(built, placement, route.net, route.track, tech)
-    half = rule("Vn.a") / 2
-    network = wires.Network(route.net, "route")
-    xs, stubs = [], []
-    for pin in route.pins:
-        x, stub = _stub(built, placement, route.net, pin, track_y, tech, network)
-        xs.append(x)
-        stubs.append(stub)
+    width = route.width
+    if not (isinstance(width, (int, float)) and width >= rule("Mn.a") - 1e-9 and tech.on_grid(width / 2)):
+        raise TilerError(f"{placement.name}: route {route.net} is {width} um wide, below Mn.a or not a multiple "
+                         f"of {2 * tech.grid:g} um")
+    if not (track_y - width / 2 >= -1e-9 and track_y + width / 2 <= built.height + 1e-9):
+        raise TilerError(f"{placement.name}: route {route.net} on track {route.track} leaves the cell")
+    network = wires.Network(route.net, "route", width=width, stub=route.stub, cuts=route.cuts)
+    reaches = [_reach(built, placement, route.net, pin, track_y, width, route.stub, route.cuts, tech, network)
+               for pin in route.pins]
 
-    # Metal3 along the track
-    least = rule("Mn.d") / ROUTE_WIDTH
-    left, right = min(xs) - half - rule("Vn.c1"), max(xs) + half + rule("Vn.c1")
+    # Metal3 along the track, past every Via2 array by its end cap
+    cuts = _span([cut for reach in reaches for cut in reach.cuts])
+    least = rule("Mn.d") / width
+    left, right = cuts[0] - rule("Vn.c1"), cuts[2] + rule("Vn.c1")
     if right - left < least:
         right = left + tech.snap(least)
-    trunk = (round(left, 4), round(track_y - ROUTE_WIDTH / 2, 4), round(right, 4), round(track_y + ROUTE_WIDTH / 2, 4))
+    trunk = (round(left, 4), round(track_y - width / 2, 4), round(right, 4), round(track_y + width / 2, 4))
     _rect(built, tech, "Metal3", *trunk)
+    stubs = [reach.stub for reach in reaches]
     built.routes.append((route.net, {"Metal2": _region(tech, stubs), "Metal3": _region(tech, [trunk])}))
-    network.add_track("Metal3", track_y, xs, ROUTE_WIDTH)
+    network.add_track("Metal3", track_y, [reach.x for reach in reaches], width)
     built.networks.append(network)
 
 
@@ -319,18 +479,25 @@ def _rail(built, placement, rail, tech):
         raise TilerError(f"{placement.name}: rail {rail.net} is {rail.width} um wide, below Mn.a or off the grid")
     if low < 0 or high > built.height:
         raise TilerError(f"{placement.name}: rail {rail.net} on track {rail.track} leaves the cell")
-    half = rule("Vn.a") / 2
-    pad_half = max(half + rule("Vn.c1"), tech.snap(math.sqrt(rule("Mn.d")) / 2))
-    network = wires.Network(rail.net, "rail")
+    pad_half = max(rule("Vn.a") / 2 + rule("Vn.c1"), tech.snap(math.sqrt(rule("Mn.d")) / 2))
+    network = wires.Network(rail.net, "rail", width=rail.width, stub=rail.stub, cuts=rail.cuts)
     xs, stubs, pads = [], [], []
     for pin in rail.pins:
-        x, stub = _stub(built, placement, rail.net, pin, track_y, tech, network)
+        reach = _reach(built, placement, rail.net, pin, track_y, rail.width, rail.stub, rail.cuts, tech, network)
+        x = reach.x
         xs.append(x)
-        stubs.append(stub)
-        pads.append((round(x - pad_half, 4), round(track_y - pad_half, 4), round(x + pad_half, 4), round(track_y + pad_half, 4)))
+        stubs.append(reach.stub)
+
+        # Pad on Metal3 past the cuts by their end cap, and the Via3 cuts stacked on the Via2 cuts
+        cuts = _span(reach.cuts)
+        cap = rule("Vn.c1")
+        pads.append((round(min(x - pad_half, cuts[0] - cap), 4), round(min(track_y - pad_half, cuts[1] - cap), 4),
+                     round(max(x + pad_half, cuts[2] + cap), 4), round(max(track_y + pad_half, cuts[3] + cap), 4)))
         _rect(built, tech, "Metal3", *pads[-1])
-        _rect(built, tech, "Via3", x - half, track_y - half, x + half, track_y + half)
-        network.add(wires.Piece("Via3", wires.node("Metal3", x, track_y), wires.node("Metal4", x, track_y), cuts=1))
+        for cut in reach.cuts:
+            _rect(built, tech, "Via3", *cut)
+        network.add(wires.Piece("Via3", wires.node("Metal3", x, track_y), wires.node("Metal4", x, track_y),
+                                cuts=len(reach.cuts)))
     _rect(built, tech, "Metal4", 0, low, built.width, high)
     network.add_track("Metal4", track_y, xs, rail.width)
     built.networks.append(network)

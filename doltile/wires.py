@@ -101,26 +101,31 @@ def node(layer, x, y):
 
 @dataclass
 class Terminal:
-    """A pin of a route: its node, and its own metal from the via to the pin's far end."""
+    """A pin of a route: its node, its own metal from the via to the pin's far end, and its stub and cuts."""
     label: str
     layer: str
     node: tuple
     metal: Piece
+    stub: float = None
+    cuts: int = None
 
 
 @dataclass
 class Network:
-    """The wires and vias that the tiler drew for one route or rail."""
+    """The wires and vias that the tiler drew for one route or rail, with its track width, stub width and cuts."""
     net: str
     kind: str
     pins: list = field(default_factory=list)
     pieces: list = field(default_factory=list)
+    width: float = None
+    stub: float = None
+    cuts: int = None
 
     def add(self, piece):
         if piece.start != piece.end:
             self.pieces.append(piece)
 
-    def add_pin(self, label, layer, box, at):
+    def add_pin(self, label, layer, box, at, stub=None, cuts=None):
         """A pin, with its own metal taken along its longer side from the via at (x, y)."""
         left, bottom, right, top = box
         x, y = at
@@ -128,7 +133,7 @@ class Network:
             metal = Piece(layer, at, at, max(x - left, right - x), top - bottom)
         else:
             metal = Piece(layer, at, at, max(y - bottom, top - y), right - left)
-        self.pins.append(Terminal(label, layer, node(layer, x, y), metal))
+        self.pins.append(Terminal(label, layer, node(layer, x, y), metal, stub, cuts))
 
     def add_track(self, layer, y, xs, width):
         """A straight track through the given points, one piece between neighbours."""
@@ -186,7 +191,7 @@ def _by_layer(pieces, corner):
 
 def summary(network):
     """Every pin pair of a route with its resistance at both corners and the cuts on its path."""
-    pins = [{"pin": pin.label, "layer": pin.layer,
+    pins = [{"pin": pin.label, "layer": pin.layer, "stub": pin.stub, "cuts": pin.cuts,
              "pin_metal_ohm": round(pin.metal.ohms("high"), 4),
              "pin_metal_typical_ohm": round(pin.metal.ohms("typical"), 4)} for pin in network.pins]
     pairs, far = [], {}
@@ -212,7 +217,8 @@ def summary(network):
             pin["far_end"] = network.pins[far[i][0]].label
             pin["to_far_end_ohm"] = far[i][1]
     largest = max(pairs, key=lambda pair: pair["ohm"]) if pairs else None
-    return {"net": network.net, "kind": network.kind, "pins": pins, "pairs": pairs, "largest": largest}
+    return {"net": network.net, "kind": network.kind, "width": network.width, "stub": network.stub,
+            "cuts": network.cuts, "pins": pins, "pairs": pairs, "largest": largest}
 
 
 def report(cell, networks):
@@ -226,9 +232,13 @@ def report(cell, networks):
     return {"cell": cell, "unit": "ohm", "corner": "high", "routes": routes, "largest": largest}
 
 
-def write(path, cell, networks):
-    data = report(cell, networks)
+def save(path, data):
     with open(path, "w") as stream:
         json.dump(data, stream, indent=1, sort_keys=True)
         stream.write("\n")
+
+
+def write(path, cell, networks):
+    data = report(cell, networks)
+    save(path, data)
     return data

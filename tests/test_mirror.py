@@ -269,3 +269,52 @@ def test_source_joins_ring_through_dummy_tie(tech):
     (net, regions), = built.routes
     assert net == "vss"
     assert regions["Metal2"].count() == 2
+
+
+# Tied sources and bus pins
+
+def test_tied_sources_join_the_body(tech):
+    array = MirrorArray(PAIR, w=2.0, l=0.5, tie_source=True)
+    assert "s" not in array.ports and "s" not in array.fragment().ports
+    for device in array.fragment().devices:
+        assert device.nets[2] == "b"
+    drawn = array.draw(fresh_layout(tech))
+    ties = [pin for pin in drawn.pins_of("b") if pin.layer == "Metal1"]
+    slots = len(array.pattern()[0])
+    print(f"{len(ties)} ties to the row edge for {slots} slots")
+    assert len(ties) == slots
+    assert all(pin.box[1] == 0.0 for pin in ties)
+
+
+def test_tied_sources_pass_through_a_ring(tech):
+    array = MirrorArray(PAIR, w=2.0, l=0.5, tie_source=True)
+    nets = {"d_oa": "out", "g_a": "gate", "b": "vss"}
+    placement = Placement("tied", ["out", "gate", "vss"], [Tile("XM", array, 0, 0, nets)], ring=Ring("ptap", "vss"))
+    tiler.build(placement)
+    lines = [line.split() for line in netlister.netlist(placement).splitlines() if line.startswith("X")]
+    assert lines and all(words[3:5] == ["vss", "vss"] for words in lines)
+
+
+def test_bus_pins_follow_the_pads(tech):
+    plain = MirrorArray(PAIR, w=2.0, l=0.5).draw(fresh_layout(tech))
+    array = MirrorArray(PAIR, w=2.0, l=0.5, bus_pins=True)
+    drawn = array.draw(fresh_layout(tech))
+    assert array.name != MirrorArray(PAIR, w=2.0, l=0.5).name
+    for port in ("d_oa", "g_a", "s"):
+        pad, bus = drawn.pins_of(port)
+        assert pad == plain.pins_of(port)[0]
+        assert bus.box[2] - bus.box[0] > 10 * (bus.box[3] - bus.box[1])
+        assert bus.box[3] - bus.box[1] == pytest.approx(array.bus_width)
+
+
+def test_strap_lands_on_a_bus_pin(tech):
+    # A Metal3 track over the drain bus takes it at two columns, away from the pad
+    array = MirrorArray(PAIR, w=2.0, l=0.5, bus_pins=True)
+    band = GuardRing("ptap", 1.0, 1.0).band
+    track = round((band + array.levels["d_oa"]) / tech.pitch)
+    placement = Placement("strap", ["d_oa", "g_a", "vss"], [mirror_tile(array)], ring=Ring("ptap", "vss"),
+                          routes=[Route("d_oa", [("XM", "d_oa", 8), ("XM", "d_oa", 12)], track)])
+    built = tiler.build(placement)
+    (network,) = built.networks
+    assert [pin.label for pin in network.pins] == ["XM.d_oa@8", "XM.d_oa@12"]
+    assert all(pin.node[2] == pytest.approx(track * tech.pitch) for pin in network.pins)

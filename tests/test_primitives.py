@@ -3,7 +3,8 @@
 import klayout.db as db
 import pytest
 
-from doltile.primitives import GuardRing, MosUnit, Pair, PrimitiveError
+from doltile.placement import Tile
+from doltile.primitives import GuardRing, MosUnit, Pair, PrimitiveError, enclose
 
 
 def whole_pitches(value, pitch):
@@ -155,3 +156,27 @@ def test_pair_after_its_unit_drawn_alone(tech):
             gate_extend=pair.unit.gate_extend).draw(layout)
     drawn = pair.draw(layout)
     assert len(drawn.pins_of("da")) == 1
+
+
+@pytest.mark.parametrize("kind", ["ptap", "ntap"])
+def test_ring_ties_on_every_side(tech, kind):
+    ring = GuardRing(kind, 4.8, 2.4)
+    drawn = ring.draw(fresh_layout(tech))
+    bottom, top, left, right = drawn.pins_of("tie")
+    assert bottom.box[3] == pytest.approx(ring.band) and top.box[1] == pytest.approx(ring.band + 2.4)
+    assert left.box[2] == pytest.approx(ring.band) and right.box[0] == pytest.approx(ring.band + 4.8)
+
+
+def test_enclose_rings_its_tiles(tech):
+    unit = MosUnit("nmos", w=2.0, l=0.13, nf=2)
+    width = unit.draw(fresh_layout(tech)).width
+    tiles = [Tile("M1", unit, 1.44, 0.96, {}), Tile("M2", unit, round(1.44 + width, 4), 0.96, {})]
+    ring = enclose("R", "ptap", "vss", tiles)
+    assert (ring.x, ring.y) == (0.48, 0.0)
+    assert ring.primitive.width == pytest.approx(2 * width)
+    assert ring.nets == {"tie": "vss"}
+
+
+def test_enclose_nothing_refused():
+    with pytest.raises(PrimitiveError, match="encloses no tiles"):
+        enclose("R", "ptap", "vss", [])

@@ -5,7 +5,7 @@ import pytest
 
 from doltile import tiler
 from doltile.placement import Group, Placement, PlacementError, Rail, Ring, Route, Tile
-from doltile.primitives import CapArray, Drawn, Fragment, MosUnit, Pair, Pin, Primitive
+from doltile.primitives import CapArray, Drawn, Fragment, GuardRing, MosUnit, Pair, Pin, Primitive, enclose
 
 
 PAIR_NETS = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
@@ -333,3 +333,129 @@ def test_capacitor_arrays_abut(tech):
     width = cap.draw(db.Layout()).width
     tiles = [Tile("C1", cap, 0, 0, {"top": "a", "bottom": "b"}), Tile("C2", cap, width, 0, {"top": "c", "bottom": "d"})]
     tiler.build(Placement("caps", ["a", "b", "c", "d"], tiles))
+
+
+# Wide tracks, stubs and via arrays
+
+class Pad(Primitive):
+    """A test tile of one pin of a given layer and box, 3.84 by 4.8 um."""
+
+    ports = ("a",)
+
+    def __init__(self, layer, box, tech=None):
+        super().__init__(tech)
+        self.layer, self.box = layer, box
+        self.params = {"layer": layer, "box": list(box)}
+
+    @property
+    def name(self):
+        return f"pad_{self.layer}_" + "_".join(str(value).replace(".", "p") for value in self.box)
+
+    def fragment(self):
+        return Fragment(self.ports, [])
+
+    def _draw(self, canvas):
+        canvas.rect(self.layer, *self.box)
+        return Drawn(canvas.cell, 3.84, 4.8, [Pin("a", self.layer, self.box)])
+
+
+PAD = ("Metal1", (0.96, 0.72, 1.92, 1.2))
+
+
+def pad_route(pads=(PAD, PAD), **route):
+    tiles = [Tile(f"T{i}", Pad(*pad), 3.84 * 3 * i, 0, {"a": "n"}) for i, pad in enumerate(pads)]
+    pins = route.pop("pins", None) or [(tile.name, "a") for tile in tiles]
+    return Placement("pads", ["n"], tiles, routes=[Route("n", pins, route.pop("track", 6), **route)])
+
+
+def layer_boxes(built, number):
+    region = db.Region(built.cell.begin_shapes_rec(built.layout.layer(number, 0)))
+    return [polygon.bbox() for polygon in region.each()]
+
+
+def test_wide_route_draws_its_width_and_cuts(tech):
+    built = tiler.build(pad_route(width=0.96, stub=0.96, cuts=2))
+    (trunk,) = layer_boxes(built, 30)
+    assert trunk.height() == tech.to_dbu(0.96)
+    assert len(layer_boxes(built, 19)) == 4 and len(layer_boxes(built, 29)) == 4
+    stubs = layer_boxes(built, 10)
+    assert [stub.width() for stub in stubs] == [tech.to_dbu(0.96)] * 2
+
+
+def test_cuts_that_fit_the_stub_accepted(tech):
+    # A stub 0.96 um wide holds two cuts of 0.19 um at 0.22 um, and not three
+    tiler.build(pad_route(stub=0.96, cuts=2))
+    with pytest.raises(tiler.TilerError, match="room for 3 cuts"):
+        tiler.build(pad_route(stub=0.96, cuts=3))
+
+
+@pytest.mark.parametrize("field", ["width", "stub"])
+def test_route_below_least_width_refused(tech, field):
+    tiler.build(pad_route(**{field: 0.2}))
+    with pytest.raises(tiler.TilerError, match="below Mn.a"):
+        tiler.build(pad_route(**{field: 0.19}))
+
+
+@pytest.mark.parametrize("cuts", [0, 1.5, True])
+def test_cut_count_not_a_count_refused(tech, cuts):
+    with pytest.raises(tiler.TilerError, match="not a count"):
+        tiler.build(pad_route(cuts=cuts))
+
+
+def test_pin_of_five_fields_sets_its_own_stub_and_cuts(tech):
+    built = tiler.build(pad_route(pins=[("T0", "a", None, 0.96, 2), ("T1", "a")]))
+    assert len(layer_boxes(built, 19)) == 3
+    assert sorted(stub.width() for stub in layer_boxes(built, 10)) == [tech.to_dbu(0.2), tech.to_dbu(0.96)]
+
+
+def test_large_array_takes_the_wider_space(tech):
+    # Sixteen cuts on a Metal2 pad under a wide track: four rows of four at Vn.b1
+    pad = ("Metal2", (0.48, 0.48, 2.88, 3.36))
+    built = tiler.build(pad_route(pads=(pad, PAD), track=4, width=2.88, stub=2.4, cuts=16,
+                                  pins=[("T0", "a", 3), ("T1", "a", None, 0.2, 1)]))
+    cuts = layer_boxes(built, 29)
+    on_pad = sorted((box for box in cuts if box.right <= tech.to_dbu(2.88)), key=lambda box: (box.bottom, box.left))
+    assert len(on_pad) == 16
+    step = on_pad[1].left - on_pad[0].left
+    print(f"cut pitch {step * tech.dbu:.3f} um")
+    assert step == tech.to_dbu(tech.rule("Vn.a") + tech.rule("Vn.b1"))
+
+
+def test_track_past_the_cell_edge_refused(tech):
+    with pytest.raises(tiler.TilerError, match="leaves the cell"):
+        tiler.build(pad_route(track=9, width=1.92))
+
+
+# Ring tiles
+
+def ringed(tech, inset=0.0):
+    unit = MosUnit("nmos", w=2.0, l=0.13, nf=2)
+    band = GuardRing("ptap", 1.0, 1.0).band
+    inner = Tile("M1", unit, band + inset, band, {"d": "d", "g": "g", "s": "s", "b": "vss"})
+    ring = enclose("R", "ptap", "vss", [Tile("M1", unit, band, band, {})])
+    return Placement("ringed", ["d", "g", "s", "vss"], [ring, inner])
+
+
+def test_tile_inside_a_ring_tile_accepted(tech):
+    built = tiler.build(ringed(tech))
+    x, y, _ = built.tiles["R"]
+    assert (x, y) == (0.0, 0.0)
+
+
+def test_tile_reaching_into_a_ring_band_refused(tech):
+    with pytest.raises(tiler.TilerError, match="overlap"):
+        tiler.build(ringed(tech, inset=-tech.pitch))
+
+
+def test_ring_tile_side_nearest_the_track_is_tapped(tech):
+    placement = ringed(tech)
+    ring = placement.tiles[0]
+    height = ring.primitive.draw(db.Layout()).height
+    track = int(round(height / tech.pitch)) - 1
+    placement.tiles[1].nets["s"] = "vss"
+    placement.routes.append(Route("vss", [("R", "tie", 2), ("M1", "s")], track))
+    placement.ports = ["d", "g", "vss"]
+    built = tiler.build(placement)
+    (via,) = [box for box in layer_boxes(built, 19) if box.left == tech.to_dbu(2 * tech.pitch) - tech.to_dbu(0.095)]
+    print(f"Via1 on the ring at y {via.center().y * tech.dbu:.3f} um of {height} um")
+    assert via.center().y * tech.dbu > height / 2

@@ -195,3 +195,34 @@ def test_table_agrees_with_magic():
         value = wires.SHEET.get(layer) or wires.CUT[layer]
         print(f"{layer}: {value.typical} and {value.high} mohm against Magic {typical[key]} and {high[key]}")
         assert (value.typical, value.high) == (typical[key], high[key]), layer
+
+
+def test_wide_route_with_via_arrays_against_hand_calculation():
+    # Stubs and track 0.96 um wide, two cuts in every via array
+    placement = row([0, 9.6])
+    route = placement.routes[0]
+    route.width, route.stub, route.cuts = 0.96, 0.96, 2
+    network = only_network(placement)
+    stub, trunk = 2.88 - 0.96, 11.04 - 1.44
+    high = 4 * 20.0 / 2 + 2 * stub / 0.96 * 0.103 + trunk / 0.96 * 0.103
+    typical = 4 * 9.0 / 2 + 2 * stub / 0.96 * 0.088 + trunk / 0.96 * 0.088
+    print(f"hand: {high:.4f} ohm high, {typical:.4f} ohm typical")
+    assert high == pytest.approx(41.442)
+    assert network.between(0, 1) == pytest.approx(high, rel=1e-6)
+    assert network.between(0, 1, "typical") == pytest.approx(typical, rel=1e-6)
+
+    # The route file records the width, the stubs and the cuts on the path
+    summary = wires.summary(network)
+    assert (summary["width"], summary["stub"], summary["cuts"]) == (0.96, 0.96, 2)
+    assert [(pin["stub"], pin["cuts"]) for pin in summary["pins"]] == [(0.96, 2), (0.96, 2)]
+    (pair,) = summary["pairs"]
+    assert pair["cuts"] == {"Via1": 4, "Via2": 4}
+
+
+def test_rail_taps_with_via_arrays():
+    placement = row([0, 9.6], rail=True)
+    rail = placement.rails[0]
+    rail.stub, rail.cuts = 0.96, 2
+    network = only_network(placement)
+    expected = 6 * 20.0 / 2 + 2 * 1.92 / 0.96 * 0.103 + 9.6 / 0.96 * 0.103
+    assert network.between(0, 1) == pytest.approx(expected, rel=1e-6)

@@ -7,7 +7,7 @@ from .mirror import MirrorArray, MirrorDevice
 from .mos import MosUnit
 from .pair import Pair
 from .resistor import Resistor, ResistorArray
-from .ring import GuardRing
+from .ring import GuardRing, enclose
 
 GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing, "CapArray": CapArray,
               "Resistor": Resistor, "ResistorArray": ResistorArray, "MirrorArray": MirrorArray, "DacUnit": DacUnit}

@@ -60,16 +60,21 @@ class MirrorArray(Primitive):
     prefix = "mirror"
     common_centroid = True
 
-    def __init__(self, devices, w, l, nf=1, rows=1, kind="nmos", tech=None):
+    def __init__(self, devices, w, l, nf=1, rows=1, kind="nmos", tie_source=False, bus_pins=False, tech=None):
         super().__init__(tech)
         self.require(kind in MODELS, f"kind '{kind}' is not nmos or pmos")
         self.require(rows in (1, 2) and type(rows) is int, f"row count {rows} is not 1 or 2")
         self.require(isinstance(devices, (list, tuple)) and len(devices) >= 2,
                      "a mirror needs at least two devices")
         self.devices = [_device(spec) for spec in devices]
+        self.require(isinstance(tie_source, bool) and isinstance(bus_pins, bool),
+                     "tie_source and bus_pins must be true or false")
         self.kind, self.w, self.l, self.nf, self.rows = kind, float(w), float(l), nf, rows
+        self.tie_source, self.bus_pins = tie_source, bus_pins
         self.params = {"devices": [[d.name, d.units, d.gate, d.diode] for d in self.devices],
                        "w": self.w, "l": self.l, "nf": nf, "rows": rows, "kind": kind}
+        if tie_source or bus_pins:
+            self.params.update(tie_source=tie_source, bus_pins=bus_pins)
         self._check_devices()
 
         # Gate groups in order of first use
@@ -78,7 +83,8 @@ class MirrorArray(Primitive):
             if device.gate not in self.gates:
                 self.gates.append(device.gate)
         self.drains = [device.name for device in self.devices if not device.diode]
-        self.ports = tuple([f"d_{name}" for name in self.drains] + [f"g_{gate}" for gate in self.gates] + ["s", "b"])
+        source = [] if tie_source else ["s"]
+        self.ports = tuple([f"d_{name}" for name in self.drains] + [f"g_{gate}" for gate in self.gates] + source + ["b"])
 
         self._plan()
 
@@ -119,7 +125,8 @@ class MirrorArray(Primitive):
     @property
     def name(self):
         devices = "_".join(f"{d.name}{d.units}{d.gate}{'d' if d.diode else ''}" for d in self.devices)
-        return f"mirror_{self.kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}_r{self.rows}_{devices}"
+        options = ("_ts" if self.tie_source else "") + ("_bp" if self.bus_pins else "")
+        return f"mirror_{self.kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}_r{self.rows}_{devices}{options}"
 
     def fragment(self):
         model = MODELS[self.kind]
@@ -136,7 +143,8 @@ class MirrorArray(Primitive):
                 device = by_name[role]
                 gate = f"g_{device.gate}"
                 drain = gate if device.diode else f"d_{device.name}"
-                devices.append(Device(f"M{role}_{count[role]}", model, (drain, gate, "s", "b"), params))
+                source = "b" if self.tie_source else "s"
+                devices.append(Device(f"M{role}_{count[role]}", model, (drain, gate, source, "b"), params))
         return Fragment(self.ports, devices)
 
     def _plan(self):
@@ -262,7 +270,7 @@ class MirrorArray(Primitive):
                 cx, cy = place((active[0] + active[2]) / 2, (active[1] + active[3]) / 2, row)
                 units.append((role, round(cx + offset, 4), cy))
 
-                if role == "dummy":
+                if role == "dummy" or self.tie_source:
                     edge = 0.0 if row == 0 else height
                     ax, ay = place(source[0], source[3], row)
                     bx, _ = place(source[2], source[3], row)
@@ -270,6 +278,7 @@ class MirrorArray(Primitive):
                            round(max(ax, bx) + offset, 4), round(max(ay, edge), 4))
                     canvas.rect("Metal1", *box)
                     ties.append(box)
+                if role == "dummy":
                     continue
 
                 device = by_name[role]
@@ -288,7 +297,7 @@ class MirrorArray(Primitive):
         # Stack buses and the lower source bus, each ending at its access column. Each pad holds
         # a Via2 with its end caps, so a track through the pad row can land on it directly.
         start = slot
-        pins = {}
+        pins, bus_boxes = {}, {}
         pad = self.pad_reach
         buses = dict(self.levels, s=self.source_track)
         for net, y in buses.items():
@@ -297,6 +306,7 @@ class MirrorArray(Primitive):
             canvas.rect("Metal2", column - half_bus, y - half_bus, column + half_bus, self.pin_height + pad)
             pins[net] = Pin(net, "Metal2", (round(column - half_bus, 4), round(self.pin_height - pad, 4),
                                             round(column + half_bus, 4), round(self.pin_height + pad, 4)))
+            bus_boxes[net] = (start, round(y - half_bus, 4), round(column + half_bus, 4), round(y + half_bus, 4))
 
         # Upper source bus, joined down to the lower one on Metal1
         if self.rows == 2:
@@ -312,6 +322,12 @@ class MirrorArray(Primitive):
             via(self.joiner, self.source_track)
             via(self.joiner, top)
 
+        # With the sources tied, the source pad and bus belong to the body
         ordered = [pins[net] for net in self.ports if net in pins]
         ordered += [Pin("b", "Metal1", box) for box in ties]
+        if self.tie_source:
+            ordered.append(Pin("b", "Metal2", pins["s"].box))
+        if self.bus_pins:
+            ordered += [Pin("b" if net == "s" and self.tie_source else net, "Metal2", box)
+                        for net, box in bus_boxes.items()]
         return Drawn(canvas.cell, self.width, height, ordered, units)

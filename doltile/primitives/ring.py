@@ -1,6 +1,9 @@
 # Guard rings
 
-from .base import Drawn, Fragment, Pin, Primitive, fmt
+import klayout.db as db
+
+from ..placement import Tile
+from .base import Drawn, Fragment, Pin, Primitive, PrimitiveError, fmt
 
 # Band from the enclosed edge outward, in um: Metal1 from 0, Activ between these
 ACTIVE_INNER = 0.24
@@ -13,7 +16,8 @@ class GuardRing(Primitive):
     A ptap ring (substrate tie on vss) has pSD over its Activ. An ntap ring
     (n-well tie on vdd) has NWell under the whole region and the ring. The
     ring's Metal1 starts at the enclosed edge, so that Metal1 brought to the
-    edge of the enclosed tiles joins the ring.
+    edge of the enclosed tiles joins the ring. Each side is a pin of port
+    tie, the bottom side first.
     """
 
     prefix = "guard ring"
@@ -74,6 +78,29 @@ class GuardRing(Primitive):
             canvas.contacts_along("Cont", low, bottom - ACTIVE_INNER + inset, high, top + ACTIVE_INNER - inset,
                                   cut, space, enclosure)
 
+        # Pins on every side, the bottom first
         size = 2 * band
-        pin = Pin("tie", "Metal1", (left - ACTIVE_OUTER, bottom - ACTIVE_OUTER, right + ACTIVE_OUTER, bottom))
-        return Drawn(canvas.cell, round(width + size, 4), round(height + size, 4), [pin])
+        outer = ACTIVE_OUTER
+        sides = [(left - outer, bottom - outer, right + outer, bottom), (left - outer, top, right + outer, top + outer),
+                 (left - outer, bottom, left, top), (right, bottom, right + outer, top)]
+        pins = [Pin("tie", "Metal1", tuple(round(value, 4) for value in side)) for side in sides]
+        return Drawn(canvas.cell, round(width + size, 4), round(height + size, 4), pins)
+
+
+def enclose(name, kind, net, tiles, tech=None):
+    """A ring tile around the bounding box of some placed tiles, its tie on a net.
+
+    The tiles must leave the ring's band free on every side; the tiler
+    refuses a tile that reaches into the band.
+    """
+    if not tiles:
+        raise PrimitiveError(f"guard ring: ring {name} encloses no tiles")
+    scratch = db.Layout()
+    boxes = []
+    for tile in tiles:
+        drawn = tile.primitive.draw(scratch)
+        boxes.append((tile.x, tile.y, round(tile.x + drawn.width, 4), round(tile.y + drawn.height, 4)))
+    left, bottom = min(box[0] for box in boxes), min(box[1] for box in boxes)
+    right, top = max(box[2] for box in boxes), max(box[3] for box in boxes)
+    ring = GuardRing(kind, round(right - left, 4), round(top - bottom, 4), tech=tech)
+    return Tile(name, ring, round(left - ring.band, 4), round(bottom - ring.band, 4), {"tie": net})

@@ -32,6 +32,7 @@ RULES_USED = {
     "M1.e": "Metal1 space where one line is wider than 0.3 um over a run of 1 um",
     "V1.a": "Via1 size",
     "V1.b": "Via1 space",
+    "V1.b1": "Via1 space in an array of more than 3 by 3 cuts",
     "V1.c": "Metal1 enclosure of Via1",
     "V1.c1": "Metal1 endcap enclosure of Via1",
     "Mn.a": "Metal2 to Metal5 width",
