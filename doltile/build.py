@@ -22,6 +22,12 @@ def build_cells(module_name, out):
         (out / "spice" / f"{placement.name}.spice").write_text(netlister.netlist(placement))
         (out / "lef" / f"{placement.name}.lef").write_text(lef.abstract(built, placement, built.tech))
         routes = wires.write(out / "routes" / f"{placement.name}.json", placement.name, built.networks)
+        figures = getattr(module, "FIGURES", {}).get(placement.name)
+        if figures:
+            routes["figures"] = figures(routes)
+            wires.save(out / "routes" / f"{placement.name}.json", routes)
+            for figure in routes["figures"]:
+                print(f"figure: {placement.name}: {_figure_line(figure)}", flush=True)
         largest = routes["largest"]
         if largest:
             print(f"routes: {placement.name}: {len(built.networks)} routes and rails, largest {largest['ohm']:.2f} ohm "
@@ -31,6 +37,14 @@ def build_cells(module_name, out):
         devices = sum(len(tile.primitive.fragment().devices) for tile in placement.tiles)
         summary.append((placement.name, built.width, built.height, devices, largest["ohm"] if largest else None))
     return summary
+
+
+def _figure_line(figure):
+    text = f"{figure['figure']} {figure['value']:.2f} {figure['unit']}"
+    if figure.get("limit") is not None:
+        held = figure["value"] <= figure["limit"]
+        text += f" ({'within' if held else 'OVER'} {figure['limit']} {figure['unit']})"
+    return f"{text}, {figure['about']}"
 
 
 def main(argv=None):
