@@ -85,9 +85,30 @@ of the rail's net is tapped by a Metal2 stub and a Via2 and Via3 stack. The
 tile name `ring` stands for the guard ring. Metal5 and TopMetal1 are kept for
 the cap_cmim plates.
 
+A route or rail carries a track width (`width`, centred on its grid line), a
+stub width (`stub`) and a cut count (`cuts`), which default to 0.2 um, 0.2 um
+and one cut. A pin written as `(tile, port, column, stub, cuts)` takes its own
+stub and cuts, and its column may be `None`. Every via array holds exactly
+`cuts` cuts in rows, filled one row at a time, and takes the wider space of
+V1.b1 or Vn.b1 once it has more than 3 rows and 3 columns. A Metal2 pin that
+lies under a wide track is taken by a Via2 array straight onto it, with no
+stub. When a port has several pin shapes, a pin with a column takes the shape
+that the column crosses nearest the track, and a pin without one takes the
+first shape.
+
+A guard ring can also be a tile, so that one cell holds several rings.
+`enclose(name, kind, net, tiles)` returns a ring tile around the given tiles,
+whose hole the tiler leaves to them. Its tie is a pin on each of its four
+sides, the bottom first, and it is joined to its net by a route or rail like
+any other pin. Note that two ring tiles that abut do not touch, because each
+ring's metal stops short of the edge of its band.
+
 The tiler refuses a route that touches another net or comes nearer to it than
 the Metal2 and Metal3 space, a Metal2 track that does not cross its pin with
-room for a via, and rails of two nets nearer than the wide-metal space.
+room for its vias, a via array that its stub or pin cannot hold, a track or
+stub narrower than Mn.a, a cut count that is not a whole number of at least
+one, a tile that reaches into a ring tile's band, and rails of two nets nearer
+than the wide-metal space.
 
 Every built cell also gets a LEF abstract in `build/lef`: its size, each port on
 the metal where it is labelled (the rail, where the port has one) and every
@@ -100,10 +121,11 @@ The tiler records every wire and via it draws for a route or a rail, and
 `doltile.wires` adds them up along the drawn path between each pair of pins. A
 straight piece counts its length over its width in squares of its metal, taken
 from via centre to via centre because the end caps carry no current. A via
-counts the resistance of one cut divided by its number of cuts. Every via the
-tiler draws today is a single cut, so at the high end the four cuts between two
-Metal1 pins alone add 80 ohm. Where pieces overlap or run in parallel, the path
-of least resistance is taken alone, which can only overstate the value.
+counts the resistance of one cut divided by its number of cuts. A route of
+single cuts between two Metal1 pins has four cuts in series, which add 80 ohm
+at the high end, so a low-resistance route needs wide stubs and via arrays.
+Where pieces overlap or run in parallel, the path of least resistance is taken
+alone, which can only overstate the value.
 
 You find the result of each cell in `build/routes/{cell}.json`. `make` prints a
 line for each cell with its largest signal route, and gives the same value in
@@ -113,9 +135,11 @@ typical.
 | Field | Contents |
 | --- | --- |
 | `routes[].kind` | `route` (Metal3 track) or `rail` (Metal4 supply rail) |
+| `routes[].width`, `stub`, `cuts` | the track width, stub width and cut count of the route |
 | `routes[].pairs[]` | `from`, `to`, `ohm`, `typical_ohm`, the share of each layer (`layers_ohm`) and the cuts on the path (`cuts`) |
-| `routes[].pins[]` | each pin's layer, its farthest pin (`far_end`, `to_far_end_ohm`) and its own metal (`pin_metal_ohm`) |
+| `routes[].pins[]` | each pin's layer, stub and cuts, its farthest pin (`far_end`, `to_far_end_ohm`) and its own metal (`pin_metal_ohm`) |
 | `largest` | the signal route pair of the highest resistance in the cell |
+| `figures[]` | figures of the cell's own, for `gain_stage` the degeneration a side and the largest pair of each signal route |
 
 The pin's own metal is the pin shape from the via to its far end along its
 longer side. It is given apart and not added to the pairs, because the tiler
@@ -162,6 +186,7 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `dac_unit` | one DAC unit: sg13_lv_pmos mirror device (2 um, L 1 um, 2 fingers) with its series switch (1 um, L 0.13 um), placeholder sizes, in an ntap ring | out, gm, sw, vdd |
 | `dac_groups` | 15 DAC units in binary groups of 1, 2, 4 and 8 about the row centre, a tied dummy unit at each end, each group's switch gates, the outputs and the mirror gates joined on Metal3 tracks, in an ntap ring | sw0..sw3, out, gm, vdd |
 | `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 10 and 11 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
+| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 229.44 × 34.56 um (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
 
 The resistor values are those of the kit's models at res_typ and 27 C, from
 the runs in `studies/resistors`. The capacitor values are those of the kit's
@@ -201,12 +226,78 @@ the array on the right and end in pin pads one track above the bus stack
 above that row. The source is not joined to the body inside the array, and
 you join the two with a route when they share a net, as `tail_mirror` does.
 
+Two options serve a mirror whose outputs carry the tail current. With
+`tie_source=True` every unit's source strap is run out to the row's edge like a
+dummy's tie, so the sources meet the ring at every unit and the array has no
+port s. With `bus_pins=True` every bus is also a pin, after its pad, so that a
+route can strap the bus on Metal3 with a Via2 cluster at each column it names.
+
 The DAC unit (`DacUnit`) carries its source on a Metal1 rail along its bottom
 edge. The rail joins the rails of the neighbouring units and the ring below,
 so the source must be on the ring's net. `binary_groups` tiles 2^bits - 1
 units with a tied dummy at each end, and puts the unit at position p in the
 group of the bit given by the trailing zeros of p + 1. Every group then lies
 symmetric about the row centre.
+
+### Gain stage
+
+`gain_stage()` in `designs/vga/cells.py` draws stage 1 of the amplifier from the
+stage 1 entry of `designs.vga.sizing.sizes()`, together with the coupling and
+gate bias that sizes() gives. No size is typed into the cell, so it follows the
+sizing point when that changes, and `tests/test_stage.py` builds it at two
+other points as well.
+
+The tail mirror runs along the bottom of the cell in its own ptap ring. Each
+tail is 16 units of whole fingers at the finger width and L of the sizing's
+tail device, rounded up to at least its width, and the diode-connected master
+is one unit at the row centre, so it carries a sixteenth of a tail. Every
+unit's source is tied to the ring, and the vss rail under the ring taps it
+every 19.2 um. Each drain bus is strapped by a Metal3 track 2.12 um wide, with
+a Via2 cluster every eight slots, and the straps run on past the row to Rs.
+
+The pair and Rs share a ptap ring at the right end, with Rs under the pair.
+The lower source bus (sa, net sp) drops onto the upper head of Rs on two wide
+Metal2 stubs. The upper bus (sb, net sn) is taken by a Via2 row onto a Metal3
+track that covers both buses and reaches the lower head through one wide stub.
+The outputs and gates leave the pair on Metal3 over their own buses, and every
+part of the stage rises to those tracks on Metal2. From right to left below
+the tracks lie the main loads in a ptap ring, the six branches above their
+switches (in an ntap ring, ordered P1 N1 P2 N2 P3 N3), the neutralisation
+MIMs, the gate bias and the input coupling. Where the coupling is too tall for
+the space under the tracks, it is placed above them. Nothing below Metal5 lies
+under a coupling plate, and Metal4 carries only the two rails.
+
+| Port | Net |
+| --- | --- |
+| inp, inn | input pins, on the bottom plates of the coupling |
+| g1p, g1n | gates of the pair and top plates of the coupling (g1p drives outn) |
+| outp, outn | drains of the pair, joined to the main loads, the branches and the neutralisation |
+| vb | gate bias, through the rhigh resistors to g1p and g1n |
+| itail | drain and gate of the tail master, which the bias feeds |
+| s1, s2, s3 | gates of the switches of branches 1 to 3 on both sides (a branch conducts when its gate is low) |
+| vdd, vss | Metal4 rails |
+
+The build prints the degeneration of each side: Rs a side from the drawn width
+plus the route from each tap on the pair's source bus to its Rs head, at the
+high end, which must stay at most 12 ohm (design review, finding 15).
+`tests/test_stage.py` holds it there. It prints the largest pair of every
+signal route as well. At today's sizing point the build gives these values
+(high end, with typical in parentheses):
+
+| Figure | Value |
+| --- | --- |
+| Rs a side and route from sa to Rs (sp) | 6.82 ohm (5.31 ohm) |
+| Rs a side and route from sb to Rs (sn) | 7.73 ohm (5.71 ohm) |
+| tail strap from its farthest cluster to Rs | 18.08 ohm on sp, 17.05 ohm on sn |
+| output route from the main load to the nearest pair tap | 16.77 ohm on outn, 18.04 ohm on outp |
+
+Note that these figures cover only what the tiler draws. The pair's own source
+bus from a tap to its units, the unit's Via1 cuts and the finger contacts are
+left out. A hand count over the four units of a side (three single-cut Via1 and
+twelve contacts a unit, and the 0.2 um bus to the nearer tap) gives about
+2.6 ohm more a side at the high end. The main loads also see about 15 ohm in
+their vdd tap, because the Metal1 pad on the head of a 2 um rppd holds only
+one row of four Via1 cuts.
 
 ## Layout checks
 
