@@ -352,7 +352,7 @@ def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_coun
         layer = _pin_box(built, placement, tile_name, port)[0]
         raise TilerError(f"{placement.name}: pin {tile_name}.{port} is on {layer}, not Metal1 or Metal2")
 
-    # Cuts onto the track at the foot of a stub
+    # Leave room for the Via2 array at the foot of a stub
     up_room = (stub - 2 * rule("Mn.c"), band_width - 2 * rule("Mn.c"))
 
     def options(layer, box, line):
@@ -367,7 +367,7 @@ def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_coun
         up = _array(tech, "Via2", cuts, (x, track_y), up_room)
         return ("stub", landing, up) if up else None
 
-    # The given column on the shape nearest the track, or the first shape's line nearest its centre
+    # Take the given column on the shape nearest the track, else the first shape's line nearest its centre
     chosen = None
     if column is not None:
         found = [(abs(_centre(box[1], box[3]) - track_y), index, layer, box) for index, (layer, box) in enumerate(shapes)
@@ -393,7 +393,7 @@ def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_coun
     option = options(layer, box, column)
     label = _pin_label(network, pin)
 
-    # Via2 array straight onto a Metal2 pin under the track
+    # Drop a Via2 array straight onto a Metal2 pin under the track
     if option[0] == "direct":
         cuts_box = _span(option[1])
         for cut in option[1]:
@@ -405,7 +405,7 @@ def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_coun
                                 round(abs(ay - track_y), 4), round(cuts_box[2] - cuts_box[0], 4)))
         return Reach(ax, option[1], cuts_box)
 
-    # Stub with end caps past both via arrays, long enough for the area rule
+    # Draw the stub past both via arrays by their end caps, long enough for the area rule
     _, landing, up = option
     y = round(_centre(box[1], box[3]), 4)
     up_box = _span(up)
@@ -454,7 +454,7 @@ def _route(built, placement, route, tech):
     reaches = [_reach(built, placement, route.net, pin, track_y, width, route.stub, route.cuts, tech, network)
                for pin in route.pins]
 
-    # Metal3 along the track, past every Via2 array by its end cap
+    # Run Metal3 along the track past every Via2 array
     cuts = _span([cut for reach in reaches for cut in reach.cuts])
     least = rule("Mn.d") / width
     left, right = cuts[0] - rule("Vn.c1"), cuts[2] + rule("Vn.c1")
@@ -488,7 +488,7 @@ def _rail(built, placement, rail, tech):
         xs.append(x)
         stubs.append(reach.stub)
 
-        # Pad on Metal3 past the cuts by their end cap, and the Via3 cuts stacked on the Via2 cuts
+        # Pad the cuts on Metal3, and stack the Via3 cuts on the Via2 cuts
         cuts = _span(reach.cuts)
         cap = rule("Vn.c1")
         pads.append((round(min(x - pad_half, cuts[0] - cap), 4), round(min(track_y - pad_half, cuts[1] - cap), 4),

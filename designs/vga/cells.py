@@ -251,7 +251,7 @@ def gain_stage(size=None):
     half_bus = mirror.bus_width / 2
     space = tech.rule("Mn.e")
 
-    # Mirror and its two strap tracks, the drain buses under their edges
+    # Place the mirror and the strap tracks of its drain buses
     mirror_x = band
     tp_y, tn_y = band + mirror.levels["d_tp"], band + mirror.levels["d_tn"]
     tp_track = round((tp_y - STRAP_REACH) / pitch)
@@ -262,7 +262,7 @@ def gain_stage(size=None):
     vdd_track = link_track + 3
     gate_track = vdd_track + 2
 
-    # Switches in their n-well ring and the branches right above them
+    # Stack the switches in their n-well ring under the branches
     switch, branch = drawn["switch"], drawn["branch"]
     count = 2 * parts["branches"]
     well_y = (gate_track + 1) * pitch
@@ -271,13 +271,13 @@ def gain_stage(size=None):
     branch_track = round((branch_y + (branch_pad[1] + branch_pad[3]) / 2) / pitch)
     column_top = round(branch_y + branch.height, 4)
 
-    # Pair and Rs in one ring, the drain bus of a on the first track above the branches
+    # Put the pair's drain bus on the first track above the branches, and Rs under the pair
     pair_drawn, rs_drawn = drawn["pair"], drawn["rs"]
     buses = {pin.port: round((pin.box[1] + pin.box[3]) / 2, 4) for pin in pair_drawn.pins if pin.layer == "Metal2"}
     pair_y = _grid_up(column_top + pitch - buses["da"], pitch)
     rs_y = round(pair_y - SOURCE_GAP, 4)
 
-    # Source columns across the Rs heads: a on both sides, b between them
+    # Spread the source columns over the Rs heads, a on both sides and b between them
     head = rs_drawn.pins_of("plus")[0].box
     side_stub = max(0.96, _grid_down((head[2] - head[0]) / 5, 0.96))
     middle_stub = 2 * side_stub
@@ -300,7 +300,7 @@ def gain_stage(size=None):
     tiles.append(enclose("PR", "ptap", "vss", [tiles[0], tiles[2]]))
     pair_ring = tiles[-1]
 
-    # Main loads in a ring that abuts the pair's ring
+    # Ring the main loads beside the pair's ring
     loads = drawn["loads"]
     loads_x = round(pair_ring.x - loads.width - band, 4)
     tiles.append(Tile("XR", parts["loads"], loads_x, round(pair_ring.y + band, 4),
@@ -308,7 +308,7 @@ def gain_stage(size=None):
     tiles.append(enclose("LR", "ptap", "vss", [tiles[-1]]))
     well_x = round(tiles[-1].x - pitch - 2 * well_band - count * switch.width, 4)
 
-    # Switches P1 N1 P2 N2 P3 N3, each under its branch
+    # Order the switches P1 N1 P2 N2 P3 N3, each under its branch
     sides = [(side, number) for number in range(1, parts["branches"] + 1) for side in ("P", "N")]
     switches = []
     for index, (side, number) in enumerate(sides):
@@ -321,7 +321,7 @@ def gain_stage(size=None):
     tiles += switches
     tiles.append(enclose("NR", "ntap", "vdd", switches))
 
-    # Neutralisation, gate bias and coupling leftwards under the outputs, the coupling farthest out
+    # Line up neutralisation, gate bias and coupling leftwards, the coupling farthest out
     row = []
     if "neutral" in parts:
         row += [("CNN", parts["neutral"], {"top": "g1n", "bottom": "outn"}),
@@ -331,7 +331,7 @@ def gain_stage(size=None):
     coupling = [("CN", parts["couple"], {"top": "g1n", "bottom": "inn"}),
                 ("CP", parts["couple"], {"top": "g1p", "bottom": "inp"})]
 
-    # Put the coupling above the outputs where it is too tall to fit under them
+    # Move the coupling above the outputs where it is too tall to fit under them
     floor = round(gate_track * pitch + pitch, 4)
     below = column_top - drawn["couple"].height >= floor
     if below:
@@ -359,12 +359,12 @@ def gain_stage(size=None):
     def line(x):
         return round(x / pitch)
 
-    # Tail straps: a Via2 cluster on each drain bus every eight slots
+    # Strap each tail's drain bus with a Via2 cluster every eight slots
     bus = mirror.slot
     strap = [line(mirror_x + shift + bus * (slot + 0.5)) for slot in range(1, mirror.slots - 1, 8)]
     strap_stub, strap_cuts = 2.88, _cuts_in(2.88, tech)
 
-    # Tracks of the source routes under the pair
+    # Fit the source tracks between Rs and the pair's source buses
     sa_y, sb_y = pair_y + buses["sa"], pair_y + buses["sb"]
     sb_track = math.floor((sa_y - half_bus - space - tech.rule("Vn.c1") - tech.rule("Vn.a") / 2) / pitch)
     sb_width = round(2 * (sb_y + half_bus - sb_track * pitch), 4)
@@ -383,7 +383,7 @@ def gain_stage(size=None):
                       ("LR", "tie", line(columns["LR"] + band))], link_track),
     ]
 
-    # Outputs and gates on the tracks of the pair's buses, the drains tapped at three places
+    # Take the outputs and gates along the tracks of their buses, each drain at three places
     taps = [line(pair_x + pair_drawn.width * share) for share in (0.1, 0.5, 0.9)]
     outputs = {"outn": "da", "outp": "db"}
     for net, bus_name in outputs.items():
@@ -401,14 +401,14 @@ def gain_stage(size=None):
         routes.append(Route(net, pins, round((pair_y + buses[bus_name]) / pitch)))
     routes.append(Route("vb", [("BP", "plus"), ("BN", "plus")], round(bias_y / pitch) - 1))
 
-    # Switch gates and the joins of each switch to its branch
+    # Join the switch gates, and each switch to its branch
     for number in range(1, parts["branches"] + 1):
         routes.append(Route(f"s{number}", [(f"SWP{number}", "g"), (f"SWN{number}", "g")], gate_track))
     for side, number in sides:
         routes.append(Route(f"b{side}{number}", [(f"SW{side}{number}", "d"), (f"RB{side}{number}", "plus")],
                             branch_track))
 
-    # Supplies: vss under the mirror's ring, vdd between the mirror and the loads
+    # Run vss under the mirror's ring and vdd between the mirror and the loads
     ring = next(tile for tile in tiles if tile.name == "MR")
     rail_columns = [line(ring.x + 2.4 + step * 19.2) for step in range(int((mirror.width - 2.4) // 19.2) + 1)]
     rails = [
@@ -457,7 +457,7 @@ def stage_figures(routes, size=None):
                             "limit": DEGENERATION_LIMIT if corner == "high" else None,
                             "about": f"Rs a side {side:.2f} ohm plus {path:.2f} ohm from each {start} tap to {ends}"})
 
-    # Largest pair of every signal route, by net
+    # List the largest pair of every signal route
     for route in routes["routes"]:
         if route["kind"] == "route" and route["largest"]:
             largest = route["largest"]

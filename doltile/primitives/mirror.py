@@ -55,6 +55,10 @@ class MirrorArray(Primitive):
     each, one grid column apart, so every pin is reached from above. The
     dummies are tied to the body by Metal1 run out to the outer edge of their
     row, where the ring of the placement joins them.
+
+    With tie_source every unit's source is run out to the row edge in the same
+    way, and the array has no port s. With bus_pins each bus is also a pin,
+    after its pad, so a route can strap it along its length.
     """
 
     prefix = "mirror"
@@ -322,7 +326,7 @@ class MirrorArray(Primitive):
             via(self.joiner, self.source_track)
             via(self.joiner, top)
 
-        # With the sources tied, the source pad and bus belong to the body
+        # Give the source pad and bus to the body when the sources are tied
         ordered = [pins[net] for net in self.ports if net in pins]
         ordered += [Pin("b", "Metal1", box) for box in ties]
         if self.tie_source:

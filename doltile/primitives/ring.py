@@ -78,7 +78,7 @@ class GuardRing(Primitive):
             canvas.contacts_along("Cont", low, bottom - ACTIVE_INNER + inset, high, top + ACTIVE_INNER - inset,
                                   cut, space, enclosure)
 
-        # Pins on every side, the bottom first
+        # Pin every side, the bottom first
         size = 2 * band
         outer = ACTIVE_OUTER
         sides = [(left - outer, bottom - outer, right + outer, bottom), (left - outer, top, right + outer, top + outer),
