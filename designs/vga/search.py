@@ -3,6 +3,7 @@
 import argparse
 import json
 import math
+import random
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
@@ -94,27 +95,27 @@ def margin(point, goals):
     return min(values)
 
 
-def corner_choice(points, vtail):
-    """The trim that the calibration would take: least current meeting the targets, else the best margin."""
+def corner_choice(points, vtail, goals=TARGETS):
+    """The trim that the calibration would take: least current meeting the targets, else the best margin to goals."""
     held = [point for point in points if point["vtail_min"] >= vtail - 2e-3]
     meeting = [point for point in held if margin(point, TARGETS) >= 0]
     if meeting:
         return min(meeting, key=lambda point: point["idd_ma"])
     candidates = held or points
-    return max(candidates, key=lambda point: margin(point, TARGETS))
+    return max(candidates, key=lambda point: margin(point, goals))
 
 
-def evaluate(point, folder):
+def evaluate(point, folder, goals=TARGETS):
     design = design_of(point)
     results = {}
     for corner, load_code in FRONT.items():
         results[corner] = corner_points(design, corner, load_code, Path(folder) / corner)
-    chosen = {corner: corner_choice(points, point["vtail"]) for corner, points in results.items()}
-    score = min(margin(figures, TARGETS) for figures in chosen.values())
+    chosen = {corner: corner_choice(points, point["vtail"], goals) for corner, points in results.items()}
+    score = min(margin(figures, goals) for figures in chosen.values())
     return {"point": point, "score": score, "chosen": chosen, "points": results}
 
 
-def search(folder, rounds, log, start=START, steps=STEPS):
+def search(folder, rounds, log, start=START, steps=STEPS, goals=TARGETS):
     """Coordinate search from a start point, one variable at a time, by count of rounds."""
     folder = Path(folder)
     history = []
@@ -127,7 +128,7 @@ def search(folder, rounds, log, start=START, steps=STEPS):
         todo = [point for point in points if key(point) not in cache]
         with ThreadPoolExecutor(max_workers=2) as pool:
             for number, result in enumerate(pool.map(
-                    lambda item: evaluate(item[1], folder / f"worker{item[0] % 2}"), enumerate(todo))):
+                    lambda item: evaluate(item[1], folder / f"worker{item[0] % 2}", goals), enumerate(todo))):
                 cache[key(todo[number])] = result
                 history.append(result)
                 log(f"  {len(history):4d} score {result['score']:+.4f} " + " ".join(
@@ -153,6 +154,18 @@ def search(folder, rounds, log, start=START, steps=STEPS):
     return best, history
 
 
+def sample(folder, points, log):
+    """Evaluate given points, two at a time."""
+    folder = Path(folder)
+    found = []
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for number, result in enumerate(pool.map(
+                lambda item: evaluate(item[1], folder / f"worker{item[0] % 2}", LIMITS), enumerate(points)), 1):
+            found.append({"point": result["point"], "score": result["score"], "points": result["points"]})
+            log(f"  {number:4d} score {result['score']:+.4f} {result['point']}")
+    return found
+
+
 def worst(chosen):
     """A design's figures: the worst of its front corners."""
     return {"gain_db": min(figures["gain_db"] for figures in chosen.values()),
@@ -170,7 +183,8 @@ def final_pick(evaluated):
     limits["vds_min"] = ("min", VDS_LEAST)
     designs = []
     for entry in evaluated:
-        chosen = {corner: corner_choice(points, entry["point"]["vtail"]) for corner, points in entry["points"].items()}
+        chosen = {corner: corner_choice(points, entry["point"]["vtail"], LIMITS)
+                  for corner, points in entry["points"].items()}
         designs.append(dict(worst(chosen), entry=entry, chosen=chosen))
     best, met = general.pick(designs, targets, limits)
     return best, met
@@ -196,7 +210,12 @@ def main(argv=None):
     parser.add_argument("--record", default="designs/vga/sizing_search.json")
     parser.add_argument("--full", default="build/sizing/search_full.json", help="every point of every design")
     parser.add_argument("--again", help="pick again from the designs of an earlier record, without simulating")
-    parser.add_argument("--fine-from", help="run only the finer pass, from the best design of an earlier record")
+    parser.add_argument("--fine-from", help="run only the finer pass, from the pick of an earlier record")
+    parser.add_argument("--random", type=int, default=0, help="evaluate this many points drawn at random")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--merge", help="an earlier full record whose designs join the pick")
+    parser.add_argument("--objective", choices=["targets", "limits"], default="targets",
+                        help="margins that the finer pass widens")
     args = parser.parse_args(argv)
 
     def log(text):
@@ -205,12 +224,19 @@ def main(argv=None):
     if args.again:
         evaluated = json.loads(Path(args.again).read_text())["evaluated"]
         log(f"pick again from the {len(evaluated)} designs of {args.again}")
+    elif args.random:
+        evaluated = json.loads(Path(args.merge).read_text())["evaluated"] if args.merge else []
+        generator = random.Random(args.seed)
+        points = [{name: generator.choice(values) for name, values in STEPS.items()} for _ in range(args.random)]
+        log(f"{args.random} points drawn from the coarse steps with seed {args.seed}")
+        evaluated += sample(args.out, points, log)
     elif args.fine_from:
         evaluated = json.loads(Path(args.fine_from).read_text())["evaluated"]
-        best = max(evaluated, key=lambda entry: entry["score"])
-        start = dict(START, **best["point"])
-        log(f"finer steps from the best of {args.fine_from}: {start}")
-        _, finer = search(args.out, args.rounds, log, start=start, steps=FINE)
+        goals = LIMITS if args.objective == "limits" else TARGETS
+        best, _ = final_pick(evaluated)
+        start = dict(START, **best["entry"]["point"])
+        log(f"finer steps toward the {args.objective} from the pick of {args.fine_from}: {start}")
+        _, finer = search(args.out, args.rounds, log, start=start, steps=FINE, goals=goals)
         evaluated += [{"point": result["point"], "score": result["score"], "points": result["points"]}
                       for result in finer]
     else:
