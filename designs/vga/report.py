@@ -75,7 +75,7 @@ def front_table(record):
     for corner, load_code in record["front_corners"].items():
         entry = record["fronts"][corner]
         rows = [[f"{point['gain_db']:.2f}", f"{point['bw_ghz']:.3f}", f"{point['range_db']:.2f}",
-                 f"{point['idd_ma']:.2f}", f"{point['vds_min']:.3f}", _short(point["design"])]
+                 f"{point['idd_ma']:.2f}", f"{point['vds_min']:.3f}", _short(record["designs"][point["design"]])]
                 for point in entry["front"]]
         text += f"{corner} (load code {load_code}): {entry['inside']} points inside 8 mA with 0.42 V on " \
                 f"every pair\n\n"

@@ -203,19 +203,54 @@ def fronts(evaluated):
     return result
 
 
+def entries(results):
+    return [{"point": result["point"], "score": result["score"], "points": result["points"]} for result in results]
+
+
+def passes(folder, rounds, draws, seed, log):
+    """Every pass of the search, in order, with every design that each evaluates."""
+    evaluated = []
+
+    # Coarse and fine coordinate passes toward the targets, from the first budget
+    log("pass 1: coarse steps toward the targets, from the first budget")
+    _, history = search(folder, rounds, log)
+    evaluated += entries(history)
+    best = max(history, key=lambda result: result["score"])
+    log(f"pass 2: fine steps toward the targets, from {best['point']}")
+    _, history = search(folder, rounds, log, start=best["point"], steps=FINE)
+    evaluated += entries(history)
+
+    # Random draws over the coarse steps, for the front
+    log(f"pass 3: {draws} points drawn from the coarse steps with seed {seed}")
+    generator = random.Random(seed)
+    points = [{name: generator.choice(values) for name, values in STEPS.items()} for _ in range(draws)]
+    drawn = sample(folder, points, log)
+    evaluated += drawn
+
+    # Fine passes toward the limits from the pick so far and from the best draw
+    pick, _ = final_pick(evaluated)
+    starts = [pick["entry"]["point"], max(drawn, key=lambda entry: entry["score"])["point"]]
+    for number, start in enumerate(starts, 4):
+        log(f"pass {number}: fine steps toward the limits, from {start}")
+        _, history = search(folder, rounds, log, start=dict(START, **start), steps=FINE, goals=LIMITS)
+        evaluated += entries(history)
+
+    # One entry a design
+    unique = {}
+    for entry in evaluated:
+        unique.setdefault(json.dumps(entry["point"], sort_keys=True), entry)
+    return list(unique.values())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="sizing search over the chain")
-    parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--out", default="build/sizing/search")
     parser.add_argument("--rounds", type=int, default=6)
+    parser.add_argument("--draws", type=int, default=160)
+    parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--record", default="designs/vga/sizing_search.json")
     parser.add_argument("--full", default="build/sizing/search_full.json", help="every point of every design")
-    parser.add_argument("--again", help="pick again from the designs of an earlier record, without simulating")
-    parser.add_argument("--fine-from", help="run only the finer pass, from the pick of an earlier record")
-    parser.add_argument("--random", type=int, default=0, help="evaluate this many points drawn at random")
-    parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--merge", help="an earlier full record whose designs join the pick")
-    parser.add_argument("--objective", choices=["targets", "limits"], default="targets",
-                        help="margins that the finer pass widens")
+    parser.add_argument("--again", help="pick again from the designs of an earlier full record, without simulating")
     args = parser.parse_args(argv)
 
     def log(text):
@@ -224,46 +259,67 @@ def main(argv=None):
     if args.again:
         evaluated = json.loads(Path(args.again).read_text())["evaluated"]
         log(f"pick again from the {len(evaluated)} designs of {args.again}")
-    elif args.random:
-        evaluated = json.loads(Path(args.merge).read_text())["evaluated"] if args.merge else []
-        generator = random.Random(args.seed)
-        points = [{name: generator.choice(values) for name, values in STEPS.items()} for _ in range(args.random)]
-        log(f"{args.random} points drawn from the coarse steps with seed {args.seed}")
-        evaluated += sample(args.out, points, log)
-    elif args.fine_from:
-        evaluated = json.loads(Path(args.fine_from).read_text())["evaluated"]
-        goals = LIMITS if args.objective == "limits" else TARGETS
-        best, _ = final_pick(evaluated)
-        start = dict(START, **best["entry"]["point"])
-        log(f"finer steps toward the {args.objective} from the pick of {args.fine_from}: {start}")
-        _, finer = search(args.out, args.rounds, log, start=start, steps=FINE, goals=goals)
-        evaluated += [{"point": result["point"], "score": result["score"], "points": result["points"]}
-                      for result in finer]
     else:
-        _, history = search(args.out, args.rounds, log)
-        evaluated = [{"point": result["point"], "score": result["score"], "points": result["points"]}
-                     for result in history]
-        best = max(history, key=lambda result: result["score"])
-        log(f"second pass, finer steps, from {best['point']}")
-        _, finer = search(args.out, args.rounds, log, start=best["point"], steps=FINE)
-        evaluated += [{"point": result["point"], "score": result["score"], "points": result["points"]}
-                      for result in finer]
+        evaluated = passes(args.out, args.rounds, args.draws, args.seed, log)
+        full = {"generated": "by python -m designs.vga.search; do not edit", "evaluated": evaluated}
+        Path(args.full).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.full).write_text(json.dumps(full) + "\n")
     best, met = final_pick(evaluated)
-    full = {"generated": "by python -m designs.vga.search; do not edit", "evaluated": evaluated}
-    Path(args.full).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.full).write_text(json.dumps(full) + "\n")
     record = {"generated": "by python -m designs.vga.search; do not edit",
               "targets": TARGETS, "limits": LIMITS, "front_corners": FRONT, "trims": list(chain.TRIMS),
               "best": {"point": best["entry"]["point"], "meets_targets": met, "chosen": best["chosen"],
                        "worst": {name: best[name] for name in ("gain_db", "range_db", "bw_ghz", "idd_ma", "vds_min")}},
-              "fronts": fronts(evaluated),
-              "designs": [{"point": entry["point"], "score": round(entry["score"], 5)} for entry in evaluated]}
-    Path(args.record).write_text(json.dumps(record, indent=1) + "\n")
+              "evaluated": len(evaluated)}
+    record["fronts"], record["designs"] = indexed(fronts(evaluated))
+    Path(args.record).write_text(compact(record) + "\n")
     state = "meets every target" if met else "meets no target set; chosen by the largest smallest margin to the limits"
-    log(f"chosen design ({state}): {best['entry']['point']}")
+    log(f"{len(evaluated)} designs; chosen design ({state}): {best['entry']['point']}")
     log("worst over the front corners: " + ", ".join(f"{name} {best[name]:.3f}" for name in
                                                     ("gain_db", "range_db", "bw_ghz", "idd_ma", "vds_min")))
     return 0
+
+
+def indexed(found):
+    """Fronts whose points name their design by its place in one list of the designs on a front."""
+    designs, places = [], {}
+    for entry in found.values():
+        for point in entry["front"]:
+            key = json.dumps(point["design"], sort_keys=True)
+            if key not in places:
+                places[key] = len(designs)
+                designs.append(point["design"])
+            point["design"] = places[key]
+    return found, designs
+
+
+def compact(record):
+    """JSON with four significant digits and one design or point a line."""
+    def rounded(value):
+        if isinstance(value, float):
+            return float(f"{value:.4g}")
+        if isinstance(value, dict):
+            return {key: rounded(item) for key, item in value.items()}
+        if isinstance(value, list):
+            return [rounded(item) for item in value]
+        return value
+    record = rounded(record)
+    lines = ["{"]
+    items = list(record.items())
+    for index, (key, value) in enumerate(items):
+        tail = "," if index < len(items) - 1 else ""
+        if key in ("designs",):
+            inner = ",\n  ".join(json.dumps(item) for item in value)
+            lines.append(f' "{key}": [\n  {inner}\n ]{tail}')
+        elif key == "fronts":
+            parts = []
+            for corner, entry in value.items():
+                points = ",\n    ".join(json.dumps(point) for point in entry["front"])
+                parts.append(f'  "{corner}": {{"inside": {entry["inside"]}, "front": [\n    {points}\n  ]}}')
+            lines.append(f' "{key}": {{\n' + ",\n".join(parts) + f"\n }}{tail}")
+        else:
+            lines.append(f' "{key}": {json.dumps(value)}{tail}')
+    lines.append("}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
