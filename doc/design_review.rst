@@ -34,9 +34,11 @@ First review
        weak-inversion constant-gm copy, so the slope holds over temperature
        and resistor corners. A steering DAC with a translinear divider is the
        fallback.
-     - The gain-law study at three corners (sizing part), the trim_error and
-       trim_error_mc rows (gain bench), and the calibration's unit tests
-       (calibration part).
+     - The gain-law study of the sizing document (``python -m
+       designs.vga.sizing law``) at tt, ss_hot, ff_cold and ss_bcs_hot, which
+       compares the exponential law with a linear one. The trim_error and
+       trim_error_mc rows belong to the gain bench, and the line fit's tests
+       are in ``tests/test_calibrate.py``.
    * - 2
      - A bare transistor cell breaks the latch-up rules. The MOS unit, the
        pair and the mirror array without ties put fingers more than 20 um from
@@ -57,9 +59,11 @@ First review
        plates. The sizing adds 25 fF to every stage output and targets at
        least 2.4 GHz at ss_hot before layout. A capacitor across Rs may add a
        zero.
-     - The sizing report with the parasitic allowance (sizing part) and the
-       bandwidth row on the extracted netlist at every corner (whole layout
-       and extraction part).
+     - The chain testbench of the sizing, which puts 16 fF of routing and
+       bleed plus the coupling's plate on every stage output, 25 fF in all for
+       1 pF with its bottom plate on the driver (chain table of the sizing
+       document). The stage bench on the extracted gain_stage. The bandwidth
+       row on the extracted amplifier belongs to the whole layout.
    * - 4
      - The constant-gm current at ss_hot breaks headroom, range and the
        supply limit. The reference gives 1.22 to 1.41 times its tt current at
@@ -75,15 +79,18 @@ First review
        and the replica is in the budget. Holding 16.5 dB at ss_hot needs about
        1.3 times the tt tail current, which leaves 0.2 mA against 8 mA, the
        tightest budget of the block.
-     - The supply_current and gain_range rows at every corner (gain bench),
-       the crossings run, and the calibration's unit tests for the
-       least-current choice (bias and calibration parts).
+     - The supply and range columns of the sizing's chain table at every
+       corner and crossing, with ideal tails and the bias taken as 0.8 mA,
+       and the least-current choice in ``tests/test_calibrate.py``. The
+       supply_current and gain_range rows belong to the gain bench.
    * - 5
      - Degeneration of 25 ohm fails the gain at ss_hot. At code 15 the chain
        gives 18.13 dB at 10 ohm, 17.83 dB at 12 ohm and 15.97 dB at 25 ohm.
      - medium
      - Rs is at most 12 ohm on each side.
-     - The gain_max row (gain bench) and the sizing report (sizing part).
+     - The search's steps of Rs, 3 to 12 ohm a side at wcs, and
+       ``tests/test_vga_sizing.py`` (the degeneration width gives Rs at
+       wcs). The gain_max row belongs to the gain bench.
    * - 6
      - One replica for two current densities starves the tails of stages 1
        and 2. A replica of stage 3 at 23 uA/um sets vb to 0.819 V and leaves
@@ -91,8 +98,9 @@ First review
      - medium
      - All three pairs run at one current density, so that one replica serves
        them all.
-     - The operating-point check of the sizing code, tail drain voltage at
-       ss_hot and 1.08 V (sizing part).
+     - The least tail column of the sizing's chain table at every corner,
+       with one gate bias for each current density, and the stage bench's
+       stage_tail_headroom row.
    * - 7
      - A code step starves the next stage for 27 to 34 ns. From code 0 to 15
        a stage output falls by 0.20 V (0.28 V at ss_hot), the coupling passes
@@ -158,13 +166,13 @@ before the part is built.
        pair falls below 0.5 V above 1.26 mA ("Second review studies",
        Study A).
      - high
-     - Open. The stages are sized at ss, 125 °C and 1.08 V with bcs and with
-       wcs passives before layout. The mend is chosen there, between load
-       segments switched by a trim that follows the rppd spread and a pair
-       sized for more gm at the same current. The crossing is then kept as a
-       corner of the project's own configuration.
-     - "Second review studies", Study A, and the sizing part. Listed in
-       ``signoff/pending`` until mended.
+     - A 2-bit load trim against the rppd spread, chosen by the calibration
+       from gain at the pins, and the crossing kept as the corner ss_bcs_hot
+       of the project's own configuration.
+     - "Second review studies", Study A. The load trim and the corner
+       ss_bcs_hot of ``signoff/vga.toml``, and the ss_bcs_hot row of the
+       sizing's chain table. Listed in ``signoff/pending`` until every row
+       holds there.
    * - 11
      - The model_gain row lets each view pick its own trim. The model bench
        runs the gain bench, calibration included, on the Verilog-A view and
@@ -178,3 +186,129 @@ before the part is built.
        at each of the 16 gain codes, reporting the largest difference.
      - The row model_gain_trims of the project's own configuration (hand-over
        views part).
+
+Review of the load trim
+-----------------------
+
+The second review's crossing was answered by a 2-bit load trim, a calibration
+in two steps, the corner ss_bcs_hot of the project's own configuration and a
+section on extraction. One reviewer read that change against the whole plan.
+A later reviewer read the change that made the sizing a search over the chain
+and chose the load code by gain at the pins (findings 17 to 21).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The switched-off load branches add 15 to 34 fF to every stage
+       output. A switch of a twentieth of a 5.8 kohm branch is a 10 um
+       sg13_lv_pmos with 5.9 fF of drain when off, and its pole with the
+       branch lies near 4.6 GHz, so most of it loads the output at 2 GHz.
+       With every branch off, as bcs passives select, the hand model gives
+       1.87 GHz at ss_bcs_hot with branches of the least width.
+     - high
+     - Small switches (2 um, about a fifth of the branch at tt, trimmed out
+       by the calibration), branches at the least rppd width, and the
+       bandwidth held with every branch off and its capacitance counted.
+     - The chain testbench of the sizing, whose loads carry their switches
+       and branches, at ss_bcs_hot, where the calibration takes load code 0
+       (chain table of the sizing document). The stage bench at every load
+       code on the extracted gain_stage.
+   * - 13
+     - The reference still follows the rppd spread that the load trim
+       removes: the beta multiplier's rppd goes from 286 to 234 ohm/sq, so
+       Iref rises 1.22 to 1.49 times at bcs and the supply reaches 6.7 to
+       9.3 mA.
+     - high
+     - The reference resistor is a scaled copy of the load array, switched by
+       the same load code.
+     - The bias part: its operating-point report at every load code and the
+       supply_current row at ss_bcs_hot and ff_cold. Not built yet.
+   * - 14
+     - The load step of the calibration needs a load current that the
+       extracted netlist and the Verilog-A view cannot give. Idd/6 reads RL
+       12 % low at ss_hot, and the design current reads it 30 to 90 % high at
+       the untrimmed ss_bcs_hot point.
+     - medium
+     - The load code is chosen from gain and supply current at the pins.
+       RL is measured at the output pins from two DC points with 0 and 50 uA
+       forced into outp and outn, as a diagnostic.
+     - ``tests/test_calibrate.py``: the pin measurement against a known
+       resistor and an ideal current source, and the load pick's cases. The
+       RL column of the sizing's chain table. The model bench's comparison
+       belongs to the hand-over views part.
+   * - 15
+     - The extraction section misread the p-well resistance (3 kohm/sq, not
+       3 Mohm/sq) and left contacts and vias out of the wire allowance. Two
+       via cuts and the finger contacts add about 5 ohm a side against Rs of
+       at most 12 ohm.
+     - medium
+     - The choice between "rc" and "c" is made on the stage by measurement,
+       and the route resistance of the stage includes every contact and via
+       at its high-end value.
+     - The stage part: the route resistance of ``doltile/wires.py`` and its
+       tests, the Rs path figure of the gain_stage build, and the extraction
+       study of the sizing document.
+   * - 16
+     - The failing crossing would join CI only once it passed, so CI at three
+       corners would pass with a known failing case held out.
+     - medium
+     - ss_bcs_hot is a [[corner]] of ``signoff/vga.toml``, and its misses are
+       listed in ``signoff/pending`` until met.
+     - ``signoff run`` at four corners, and the ss_bcs_hot row of the
+       sizing's chain table, which ``make check`` runs.
+   * - 17
+     - The gain range falls below 10 dB at ss_hot near the headroom limit.
+       Tails from 0.545 to 1.2 mA (ratio 2.2) with bleeds and a fixed vb give
+       9.47 dB of range, and the pair has 0.352 V at code 0.
+     - high
+     - The exponent's span is a variable of the search (2.1 to 2.8), the
+       range is taken at every corner with vb set at code 15 and the bleeds
+       in place, and the pair's Vds is held at every code.
+     - The range and least pair Vds columns of the sizing's chain table, at
+       every corner and crossing, and the gain-law study.
+   * - 18
+     - Replicas at a quarter of a half stage break the bias budget once stages
+       run at different densities: two replicas take 0.645 mA and ss_hot
+       reaches about 8.15 mA.
+     - high
+     - One replica a current density, drawn as one finger of a pair of at
+       least 16 fingers, and every replica counted in the search's supply.
+     - ``tests/test_vga_sizing.py`` (one replica a density, replicas in the
+       supply in both orders) and the supply column of the chain table.
+   * - 19
+     - The load step gives up bandwidth without measuring it, and has no
+       rule when no code qualifies, so half_tail_mirror would stop the
+       calibration with an error and hide the failed gain row.
+     - high
+     - A 2 GHz point beside each of the 32 points, the lowest RL meeting
+       16.5 dB, 7.8 mA and 3 dB of droop, and, where none does, load and trim
+       chosen together by the largest smallest relative margin, never an
+       error.
+     - ``tests/test_calibrate.py``: an empty feasible set, ties, both orders
+       and each guard just inside and just past. The half_tail_mirror fault
+       belongs to the bias and gain bench parts.
+   * - 20
+     - The model bench can compare two views on different load codes, about
+       0.6 dB apart, because one load step moves the supply by 6 to 13 %.
+     - medium
+     - The extracted netlist's load code and trim code are applied to both
+       views.
+     - The model_gain and model_gain_trims rows of the hand-over views part.
+       Not built yet.
+   * - 21
+     - The lowest load code buys no bandwidth at ff with wcs passives, where
+       the pre-layout chain gives 2.19 to 2.36 GHz at 16.5 dB, so a front
+       reported only at the ss corners would miss it.
+     - medium
+     - The front is also reported at ff with wcs passives, -40 °C and 1.32 V.
+     - The front at ff_wcs_cold in the sizing document and its row of the
+       chain table.
+
+No requirement was eased by these reviews.
