@@ -167,6 +167,35 @@ def test_pins_beside_the_plate_reached_by_routes(tech):
         assert (region(built.layout, built.cell, tech, name) & plates).is_empty(), name
 
 
+# Mirrored array
+
+def test_mirrored_array_is_the_plain_one_turned(tech):
+    plain = CapArray(w=12.855, l=12.855, columns=2, rows=2)
+    turned = CapArray(w=12.855, l=12.855, columns=2, rows=2, mirror=True)
+    assert turned.name != plain.name and "mirror" not in plain.params
+    assert turned.fragment() == plain.fragment()
+    layout = fresh_layout(tech)
+    first, second = plain.draw(layout), turned.draw(layout)
+    assert (first.width, first.height) == (second.width, second.height)
+    flip = db.Trans(db.Trans.M90, tech.to_dbu(first.width), 0)
+    for name in ("MIM", "Vmim", "Metal2", "Via2", "Metal5", "TopVia1", "TopMetal1"):
+        print(f"{name}: the turned array against the plain one turned")
+        assert (region(layout, first.cell, tech, name).transformed(flip) ^ region(layout, second.cell, tech, name)).is_empty()
+
+    # The top plate's pin moves to the right, and the plate box with it
+    pins = {pin.port: pin.box for pin in second.pins}
+    assert pins["top"][0] > pins["bottom"][2]
+    plate = first.geometry["plate"]
+    assert second.geometry["plate"] == (round(first.width - plate[2], 4), plate[1], round(first.width - plate[0], 4),
+                                         plate[3])
+
+
+@pytest.mark.parametrize("mirror", [1, "yes", None])
+def test_mirror_not_a_flag_refused(mirror):
+    with pytest.raises(PrimitiveError, match="true or false"):
+        CapArray(w=5.0, l=5.0, mirror=mirror)
+
+
 # Capacitance
 
 def test_capacitance_against_hand_figure(tech, tmp_path):

@@ -2,6 +2,8 @@
 
 import math
 
+import klayout.db as db
+
 from .base import Device, Drawn, Fragment, Pin, Primitive, fmt
 
 MODEL = "cap_cmim"
@@ -18,13 +20,15 @@ class CapArray(Primitive):
     which reaches every unit through its own Vmim cuts. Each plate is
     brought down to a Metal2 pin beside the plate area: the top plate on
     the left, through TopVia1 onto a Metal5 island, and the bottom plate on
-    the right. Nothing below Metal5 is drawn under the plate area.
+    the right. With mirror set, the whole array is turned about its vertical
+    axis and the top plate's pin lies on the right. Nothing below Metal5 is
+    drawn under the plate area.
     """
 
     prefix = "cap array"
     ports = ("top", "bottom")
 
-    def __init__(self, w, l, columns=1, rows=1, tech=None):
+    def __init__(self, w, l, columns=1, rows=1, mirror=False, tech=None):
         super().__init__(tech)
         self.params = {key: value for key, value in locals().items() if key not in ("self", "tech", "__class__")}
         for label, count in (("columns", columns), ("rows", rows)):
@@ -33,8 +37,12 @@ class CapArray(Primitive):
         for label, size in (("w", w), ("l", l)):
             self.require(isinstance(size, (int, float)) and not isinstance(size, bool) and math.isfinite(size),
                          f"unit {label} = {size!r} is not a length in um")
+        self.require(isinstance(mirror, bool), f"mirror = {mirror!r} is not true or false")
+        if not mirror:
+            del self.params["mirror"]
         self.w, self.l = float(w), float(l)
         self.columns, self.rows = columns, rows
+        self.mirror = mirror
 
         rule = self.tech.rule
         self.require(self.tech.on_grid(self.w) and self.tech.on_grid(self.l),
@@ -50,7 +58,7 @@ class CapArray(Primitive):
 
     @property
     def name(self):
-        return f"cmim_w{fmt(self.w)}_l{fmt(self.l)}_c{self.columns}_r{self.rows}"
+        return f"cmim_w{fmt(self.w)}_l{fmt(self.l)}_c{self.columns}_r{self.rows}" + ("_m" if self.mirror else "")
 
     @property
     def count(self):
@@ -141,6 +149,17 @@ class CapArray(Primitive):
 
         pins = [Pin("top", "Metal2", left_stack), Pin("bottom", "Metal2", right_stack)]
         geometry = {"plate": (plate_left, plate_bottom, plate_right, plate_top)}
+
+        # Turn the drawing about the vertical axis through the tile's centre
+        if self.mirror:
+            canvas.cell.transform(db.Trans(db.Trans.M90, self.tech.to_dbu(width), 0))
+
+            def turned(box):
+                return (round(width - box[2], 4), box[1], round(width - box[0], 4), box[3])
+
+            pins = [Pin(pin.port, pin.layer, turned(pin.box)) for pin in pins]
+            units = [(role, round(width - x, 4), y) for role, x, y in units]
+            geometry = {"plate": turned(geometry["plate"])}
         return Drawn(canvas.cell, width, height, pins, units, geometry)
 
     def _stack(self, canvas, box):
