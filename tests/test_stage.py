@@ -128,3 +128,85 @@ def test_every_port_labelled_on_metal(built_stage):
     labelled = {port: layer for port, layer, _ in built.labels}
     assert sorted(labelled) == sorted(placement.ports)
     assert labelled["vdd"] == labelled["vss"] == "Metal4"
+
+
+# Floorplan
+
+PAIRED = [("CP", "CN"), ("CNP", "CNN"), ("BP", "BN"), ("LP", "LN")] + [(f"RBP{k}", f"RBN{k}") for k in (1, 2, 3)]
+
+
+@pytest.fixture(scope="module", params=["chosen"] + sorted(POINTS))
+def built_point(request):
+    size = sizing.sizes() if request.param == "chosen" else sizing.sizes(search.design_of(POINTS[request.param]))
+    placement = cells.gain_stage(size)
+    return request.param, size, placement, tiler.build(placement)
+
+
+def test_sides_mirror_about_the_pair(built_point):
+    name, _, placement, built = built_point
+    x, _, pair = built.tiles["XP"]
+    axis = x + pair.width / 2
+    print(f"{name}: pair axis at x = {axis:.2f} um")
+    checked = 0
+    for left, right in PAIRED:
+        if left not in built.tiles:
+            continue
+        lx, ly, ldrawn = built.tiles[left]
+        rx, ry, rdrawn = built.tiles[right]
+        print(f"  {left} at ({lx}, {ly}), {right} at ({rx}, {ry})")
+        assert ly == ry and ldrawn.width == rdrawn.width
+        assert rx + rdrawn.width - axis == pytest.approx(axis - lx, abs=1e-4)
+        assert lx + ldrawn.width <= axis <= rx
+        checked += 1
+    assert checked == len(PAIRED) - 1
+
+
+def test_coupling_plates_face_the_pair(built_point):
+    _, _, _, built = built_point
+    ring_x, _, ring = built.tiles["PR"]
+    for name, inner in (("CP", ring_x), ("CN", ring_x + ring.width)):
+        x, _, drawn = built.tiles[name]
+        pins = {pin.port: (pin.box[0] + pin.box[2]) / 2 + x for pin in drawn.pins}
+        print(f"  {name}: top plate pin {abs(pins['top'] - inner):.2f} um from the pair's ring, "
+              f"bottom plate pin {abs(pins['bottom'] - inner):.2f} um")
+        assert abs(pins["top"] - inner) < abs(pins["bottom"] - inner)
+
+
+def test_gate_and_output_paths_short_and_equal(built_point):
+    name, size, placement, built = built_point
+    figures = {figure["figure"]: figure for figure in
+               cells.stage_figures(wires.report(placement.name, built.networks), size)}
+    for figure in ("gate_g1p", "gate_g1n", "load_outp", "load_outn"):
+        print(f"  {name} {figure}: {figures[figure]['value']:.2f} ohm, {figures[figure]['about']}")
+    for first, second in (("gate_g1p", "gate_g1n"), ("load_outp", "load_outn")):
+        assert figures[first]["value"] == pytest.approx(figures[second]["value"], abs=0.5)
+    for figure in ("gate_g1p", "gate_g1n"):
+        assert figures[figure]["value"] <= cells.GATE_ROUTE_LIMIT
+
+
+def test_signal_tracks_stay_at_their_own_end_of_the_pair(built_point):
+    _, _, _, built = built_point
+    tech = built.tech
+    x, y, pair = built.tiles["XP"]
+    span = db.Region(db.Box(*[tech.to_dbu(value) for value in (x, y, x + pair.width, y + pair.height)]))
+    reach = tech.to_dbu(2 * cells.TAP_STUB)
+    ends = {"g1p": "left", "outp": "left", "g1n": "right", "outn": "right"}
+    for net, regions in built.routes:
+        if net not in ends:
+            continue
+        over = regions["Metal3"] & span
+        if over.is_empty():
+            continue
+        box = over.bbox()
+        print(f"  {net}: Metal3 over the pair from x = {box.left * tech.dbu:.2f} to {box.right * tech.dbu:.2f} um")
+        if ends[net] == "left":
+            assert box.right <= tech.to_dbu(x) + reach
+        else:
+            assert box.left >= tech.to_dbu(x + pair.width) - reach
+
+
+def test_signal_path_without_its_route_refused(built_stage):
+    placement, built = built_stage
+    report = wires.report(placement.name, [network for network in built.networks if network.net != "outp"])
+    with pytest.raises(ValueError, match="no route on outp"):
+        cells.stage_figures(report)

@@ -6,8 +6,8 @@ import klayout.db as db
 
 from designs.vga import chain, sizing
 from doltile import tech as techmod
-from doltile.placement import Placement, Rail, Ring, Route, Tile
-from doltile.primitives import (CapArray, DacUnit, GuardRing, MirrorArray, MosUnit, Pair, Resistor,
+from doltile.placement import ROUTE_WIDTH, Placement, Rail, Ring, Route, Tile
+from doltile.primitives import (CapArray, DacUnit, GuardRing, Link, MirrorArray, MosUnit, Pair, Resistor,
                                 ResistorArray, binary_groups, enclose)
 
 # Input pair of a gain stage: 22 um a side at minimum length
@@ -179,6 +179,15 @@ SOURCE_GAP = 4.8
 # Each tail strap reaches about this far past its drain bus
 STRAP_REACH = 1.0
 
+# Track widths: the gate and output tracks beside the pair, the output tracks
+# above it, and the return of tail p from the link at the mirror's end
+GATE_WIDTH = 0.28
+LOAD_WIDTH = 0.68
+RETURN_WIDTH = 0.96
+
+# Taps on the pair's buses and on the output links, in one row of cuts
+TAP_STUB, TAP_CUTS = 2.88, 7
+
 
 def _grid_up(value, pitch):
     return round(math.ceil(round(value / pitch, 6)) * pitch, 4)
@@ -188,16 +197,26 @@ def _grid_down(value, pitch):
     return round(math.floor(round(value / pitch, 6)) * pitch, 4)
 
 
+def _grid_near(value, pitch):
+    return round(round(value / pitch) * pitch, 4)
+
+
 def _cuts_in(width, tech):
     """Cuts of one row that a stub of this width holds."""
     size, space = tech.rule("V1.a"), tech.rule("V1.b")
     return int((width - 2 * tech.rule("V1.c") - size) // (size + space)) + 1
 
 
-def _capacitor(units, side):
+def _capacitor(units, side, mirror=False):
     """An array of units MIM squares, in as few rows of at most four as divide it."""
     rows = next(count for count in (math.ceil(units / 4), 1) if units % count == 0)
-    return CapArray(w=side, l=side, columns=units // rows, rows=rows)
+    return CapArray(w=side, l=side, columns=units // rows, rows=rows, mirror=mirror)
+
+
+def _centre(drawn, port):
+    """Middle of a tile's first pin shape of a port, as (x, y) in the tile."""
+    box = drawn.pins_of(port)[0].box
+    return round((box[0] + box[2]) / 2, 4), round((box[1] + box[3]) / 2, 4)
 
 
 def stage_parts(size=None):
@@ -223,59 +242,74 @@ def stage_parts(size=None):
         "switch": MosUnit("pmos", load["switch_w"], load["switch_l"], 1),
         "bias": Resistor(bias["kind"], w=bias["w"], l=bias["l"], segments=bias["segments"]),
         "couple": _capacitor(coupling["units"], coupling["unit_side"]),
+        "couple_mirrored": _capacitor(coupling["units"], coupling["unit_side"], mirror=True),
         "branches": load["branches"],
     }
     if stage["neutralise"]:
-        parts["neutral"] = CapArray(w=stage["neutral_cap"]["w"], l=stage["neutral_cap"]["l"])
+        side = stage["neutral_cap"]
+        parts["neutral"] = CapArray(w=side["w"], l=side["l"])
+        parts["neutral_mirrored"] = CapArray(w=side["w"], l=side["l"], mirror=True)
     return parts
 
 
 def gain_stage(size=None):
     """Stage 1 of the amplifier: pair, tails, Rs, trimmed loads, neutralisation, coupling and gate bias.
 
-    The tail mirror runs along the bottom, its drain buses strapped on wide
-    Metal3 tracks that reach Rs from below. Rs lies under the pair in the
-    pair's ring: the lower source bus drops to Rs on wide Metal2 stubs, and the
-    upper one reaches it through a wide Metal3 track over both buses. The
-    outputs and gates leave the pair on the tracks of their buses, and every
-    part below them rises to those tracks on Metal2.
+    The pair sits over the middle of the tail mirror with Rs under it, and the
+    cell is mirrored about the pair's axis wherever the parts allow: the p
+    side (g1p, outp, its branches) on the left and the n side on the right.
+    Each gate and output leaves the pair on the track of its own bus at the
+    near end. The coupling capacitors flank the pair with their top plates
+    facing it, so each gate route is one short track. Each output drops from
+    its track beside the pair onto a link, and a wide track above the pair
+    takes it to the main loads and the branches.
     """
     tech = techmod.default()
     pitch = tech.pitch
     scratch = db.Layout()
     parts = stage_parts(size)
+    neutral = "neutral" in parts
     drawn = {name: part.draw(scratch) for name, part in parts.items() if hasattr(part, "draw")}
     pair, mirror, rs = parts["pair"], parts["mirror"], parts["rs"]
+    pair_drawn, rs_drawn, bias = drawn["pair"], drawn["rs"], drawn["bias"]
     band = GuardRing("ptap", pitch, pitch).band
     well_band = GuardRing("ntap", pitch, pitch).band
     half_bus = mirror.bus_width / 2
     space = tech.rule("Mn.e")
+    branches = parts["branches"]
 
-    # Place the mirror and the strap tracks of its drain buses
+    def line(x):
+        return round(x / pitch)
+
+    # Strap the mirror's drain buses, and stack the vss link and the return of tail p above them
     mirror_x = band
+    mirror_top = round(2 * band + drawn["mirror"].height, 4)
     tp_y, tn_y = band + mirror.levels["d_tp"], band + mirror.levels["d_tn"]
     tp_track = round((tp_y - STRAP_REACH) / pitch)
     tp_width = round(2 * (tp_y + half_bus - tp_track * pitch), 4)
     tn_track = round((tn_y + STRAP_REACH) / pitch)
     tn_width = round(2 * (tn_track * pitch - tn_y + half_bus), 4)
-    link_track = math.floor((tn_track * pitch + tn_width / 2 + space + half_bus) / pitch) + 1
-    vdd_track = link_track + 3
-    gate_track = vdd_track + 2
+    strap_top = tn_track * pitch + tn_width / 2
+    link_track = math.floor((strap_top + space + half_bus) / pitch) + 1
+    return_track = math.ceil(round((strap_top + space + RETURN_WIDTH / 2) / pitch, 6))
+    return_top = round(return_track * pitch + RETURN_WIDTH / 2, 4)
 
-    # Stack the switches in their n-well ring under the branches
-    switch, branch = drawn["switch"], drawn["branch"]
-    count = 2 * parts["branches"]
-    well_y = (gate_track + 1) * pitch
-    branch_y = round(well_y + 2 * well_band + switch.height + pitch, 4)
-    branch_pad = branch.pins[0].box
-    branch_track = round((branch_y + (branch_pad[1] + branch_pad[3]) / 2) / pitch)
-    column_top = round(branch_y + branch.height, 4)
-
-    # Put the pair's drain bus on the first track above the branches, and Rs under the pair
-    pair_drawn, rs_drawn = drawn["pair"], drawn["rs"]
+    # Raise the pair until Rs clears the mirror's ring and the coupling plates clear the return.
+    # Each coupling's top-plate stack ends below the gate tracks, because a route's Via2 array
+    # dropped onto the stack would land among the stack's own Via2 cuts.
     buses = {pin.port: round((pin.box[1] + pin.box[3]) / 2, 4) for pin in pair_drawn.pins if pin.layer == "Metal2"}
-    pair_y = _grid_up(column_top + pitch - buses["da"], pitch)
+    drop = drawn["couple"].pins_of("top")[0].box[3] + GATE_WIDTH / 2 + space - min(buses["ga"], buses["gb"])
+    pair_y = max(_grid_up(mirror_top + band + SOURCE_GAP, pitch), _grid_up(return_top + drop, pitch))
+    couple_y = _grid_down(pair_y - drop, pitch)
     rs_y = round(pair_y - SOURCE_GAP, 4)
+    track = {bus: line(pair_y + height) for bus, height in buses.items()}
+
+    # Centre the pair over the mirror's row
+    pair_x = _grid_near(mirror_x + mirror.row_right / 2 - pair_drawn.width / 2, pitch)
+    axis = round(pair_x + pair_drawn.width / 2, 4)
+
+    def mirrored(x, width):
+        return round(2 * axis - x - width, 4)
 
     # Spread the source columns over the Rs heads, a on both sides and b between them
     head = rs_drawn.pins_of("plus")[0].box
@@ -285,11 +319,8 @@ def gain_stage(size=None):
     rs_offset = _grid_down((pair_drawn.width - rs_drawn.width) / 2, pitch)
     centre = _grid_down(rs_offset + (head[0] + head[2]) / 2, pitch)
     reach = _grid_down(rs_offset + head[2] - side_stub / 2 - centre, pitch)
-
-    # Clear the mirror's pads with the right column, which drops to the strap of tail p
-    mirror_right = max(pin.box[2] for pin in drawn["mirror"].pins if pin.layer == "Metal2")
-    pair_x = _grid_up(mirror_x + mirror_right + space + side_stub / 2 - centre - reach, pitch)
     left, middle, right = (round(pair_x + centre + step * reach, 4) for step in (-1, 0, 1))
+
     tiles = [
         Tile("XP", pair, pair_x, pair_y, {"da": "outn", "db": "outp", "ga": "g1p", "gb": "g1n",
                                           "sa": "sp", "sb": "sn", "b": "vss"}),
@@ -299,70 +330,103 @@ def gain_stage(size=None):
     tiles.append(enclose("MR", "ptap", "vss", [tiles[1]]))
     tiles.append(enclose("PR", "ptap", "vss", [tiles[0], tiles[2]]))
     pair_ring = tiles[-1]
+    inner = pair_ring.x
+    pair_top = round(pair_ring.y + pair_drawn.height + SOURCE_GAP + 2 * band, 4)
 
-    # Ring the main loads beside the pair's ring
+    # Link the return of tail p to its strap just past the mirror's ring
+    margin = tech.snap(space / 2)
+    link_y = _grid_down(tp_track * pitch - tp_width / 2 - tech.rule("Vn.c1") - margin, pitch)
+    link = Link(w=0.96, h=_grid_up(return_top + tech.rule("Vn.c1") - link_y - margin, 2 * tech.grid))
+    tiles.append(Tile("LS", link, round(2 * band + drawn["mirror"].width, 4), link_y, {"a": "sp"}))
+    tail_link = tiles[-1]
+
+    # Put each side's output link under its output track: the neutralisation's bottom plate, else a bare link
+    link_column = round(inner - 6 * pitch, 4)
+    out_low = pair_y + min(buses["da"], buses["db"]) - ROUTE_WIDTH / 2 - space
+    if neutral:
+        cap = drawn["neutral"]
+        low_y = _grid_down(out_low - cap.pins_of("top")[0].box[3], pitch)
+        bottom_x, _ = _centre(cap, "bottom")
+        low_x = round(link_column - bottom_x, 4)
+        tiles += [Tile("CNP", parts["neutral"], low_x, low_y, {"top": "g1p", "bottom": "outp"}),
+                  Tile("CNN", parts["neutral_mirrored"], mirrored(low_x, cap.width), low_y,
+                       {"top": "g1n", "bottom": "outn"})]
+        links = {"outp": ("CNP", "bottom"), "outn": ("CNN", "bottom")}
+    else:
+        bar = Link(w=0.96, h=1.92)
+        width = bar.draw(scratch).width
+        low_x = round(link_column - width / 2, 4)
+        low_y = _grid_down(out_low - bar.draw(scratch).pins[0].box[3], pitch)
+        tiles += [Tile("LP", bar, low_x, low_y, {"a": "outp"}),
+                  Tile("LN", bar, mirrored(low_x, width), low_y, {"a": "outn"})]
+        links = {"outp": ("LP", "a"), "outn": ("LN", "a")}
+    low_top = _grid_up(max(tile.y + tile.primitive.draw(scratch).height for tile in tiles[-2:]), pitch)
+
+    # Put the gate bias beside the pair's ring over the links, its vb track a free track above the gate tracks
+    _, bias_pad = _centre(bias, "minus")
+    bias_x = round(inner - bias.width, 4)
+    bias_y = max(low_top, _grid_up((max(track["ga"], track["gb"]) + 2) * pitch - bias_pad, pitch))
+    vb_track = line(bias_y + bias_pad)
+    tiles += [Tile("BP", parts["bias"], bias_x, bias_y, {"plus": "vb", "minus": "g1p", "sub": "vss"}),
+              Tile("BN", parts["bias"], mirrored(bias_x, bias.width), bias_y, {"plus": "g1n", "minus": "vb", "sub": "vss"})]
+
+    # Flank the pair with the coupling, its top plate facing the pair
+    couple = drawn["couple"]
+    couple_x = round(min(bias_x, low_x) - couple.width, 4)
+    tiles += [Tile("CP", parts["couple_mirrored"], couple_x, couple_y, {"top": "g1p", "bottom": "inp"}),
+              Tile("CN", parts["couple"], mirrored(couple_x, couple.width), couple_y, {"top": "g1n", "bottom": "inn"})]
+
+    # Ring the main loads over the pair, their two output pads either side of its axis
     loads = drawn["loads"]
-    loads_x = round(pair_ring.x - loads.width - band, 4)
-    tiles.append(Tile("XR", parts["loads"], loads_x, round(pair_ring.y + band, 4),
-                      {"a1": "vdd", "a2": "outn", "b1": "vdd", "b2": "outp", "sub": "vss"}))
+    pads = {port: _centre(loads, port)[0] for port in ("a1", "b2")}
+    loads_x = _grid_near(axis - (pads["a1"] + pads["b2"]) / 2, pitch)
+    tiles.append(Tile("XR", parts["loads"], loads_x, round(pair_top + band, 4),
+                      {"a1": "outp", "a2": "vdd", "b1": "vdd", "b2": "outn", "sub": "vss"}))
     tiles.append(enclose("LR", "ptap", "vss", [tiles[-1]]))
-    well_x = round(tiles[-1].x - pitch - 2 * well_band - count * switch.width, 4)
+    load_ring = tiles[-1]
+    load_top = round(load_ring.y + load_ring.primitive.draw(scratch).height, 4)
+    upper_track = line(pair_top) + 1
 
-    # Order the switches P1 N1 P2 N2 P3 N3, each under its branch
-    sides = [(side, number) for number in range(1, parts["branches"] + 1) for side in ("P", "N")]
+    # Run vdd a pitch above the loads' ring and the coupling plates, and stand the switches on it
+    rail_track = math.ceil(round((max(couple_y + couple.height, load_top) + 2 * pitch) / pitch, 6))
+    switch = drawn["switch"]
+    count = 2 * branches
+    switch_x = _grid_near(axis - count * switch.width / 2, pitch)
+    switch_y = max(_grid_up(load_top + well_band, pitch), (rail_track + 1) * pitch)
+    order = [("P", number) for number in range(1, branches + 1)]
+    order += [("N", number) for number in range(branches, 0, -1)]
     switches = []
-    for index, (side, number) in enumerate(sides):
-        x = round(well_x + well_band + index * switch.width, 4)
-        out = "outp" if side == "P" else "outn"
-        switches.append(Tile(f"SW{side}{number}", parts["switch"], x, round(well_y + well_band, 4),
+    for index, (side, number) in enumerate(order):
+        switches.append(Tile(f"SW{side}{number}", parts["switch"], round(switch_x + index * switch.width, 4), switch_y,
                              {"d": f"b{side}{number}", "g": f"s{number}", "s": "vdd", "b": "vdd"}))
-        tiles.append(Tile(f"RB{side}{number}", parts["branch"], x, branch_y,
-                          {"plus": f"b{side}{number}", "minus": out, "sub": "vss"}))
     tiles += switches
     tiles.append(enclose("NR", "ntap", "vdd", switches))
+    well = tiles[-1]
 
-    # Line up neutralisation, gate bias and coupling leftwards, the coupling farthest out
-    row = []
-    if "neutral" in parts:
-        row += [("CNN", parts["neutral"], {"top": "g1n", "bottom": "outn"}),
-                ("CNP", parts["neutral"], {"top": "g1p", "bottom": "outp"})]
-    row += [("BN", parts["bias"], {"plus": "vb", "minus": "g1n", "sub": "vss"}),
-            ("BP", parts["bias"], {"plus": "vb", "minus": "g1p", "sub": "vss"})]
-    coupling = [("CN", parts["couple"], {"top": "g1n", "bottom": "inn"}),
-                ("CP", parts["couple"], {"top": "g1p", "bottom": "inp"})]
+    # Stand the branches on the pair's ring either side of the loads and switches, P left and N right
+    branch = drawn["branch"]
+    clear = max(axis - load_ring.x, load_ring.x + load_ring.primitive.draw(scratch).width - axis, axis - well.x)
+    for number in range(1, branches + 1):
+        x = round(_grid_down(axis - clear - pitch, pitch) - (branches - number + 1) * (branch.width + pitch) + pitch, 4)
+        tiles.append(Tile(f"RBP{number}", parts["branch"], x, pair_top,
+                          {"plus": "outp", "minus": f"bP{number}", "sub": "vss"}))
+        tiles.append(Tile(f"RBN{number}", parts["branch"], mirrored(x, branch.width), pair_top,
+                          {"plus": "outn", "minus": f"bN{number}", "sub": "vss"}))
 
-    # Move the coupling above the outputs where it is too tall to fit under them
-    floor = round(gate_track * pitch + pitch, 4)
-    below = column_top - drawn["couple"].height >= floor
-    if below:
-        row += coupling
-    bias_y = _grid_down(column_top - drawn["bias"].height, pitch)
-    x = tiles[-1].x
-    for name, part, nets in row:
-        width, height = part.draw(scratch).width, part.draw(scratch).height
-        x = round(x - width - (0.96 if name in ("CNN", "BN", "CN") else 0.0), 4)
-        y = bias_y if part is parts["bias"] else _grid_down(column_top - height, pitch)
-        tiles.append(Tile(name, part, x, y, nets))
-    if not below:
-        x = pair_ring.x
-        above = round(pair_y + buses["gb"] + 2 * pitch, 4)
-        for name, part, nets in coupling:
-            x = round(x - drawn["couple"].width - 0.96, 4)
-            tiles.append(Tile(name, part, x, above, nets))
+    # Move everything right where the coupling reaches past the origin
     shift = _grid_up(max(0.0, -min(tile.x for tile in tiles)), pitch)
     for tile in tiles:
         tile.x = round(tile.x + shift, 4)
-    left, middle, right = (round(value + shift, 4) for value in (left, middle, right))
-    pair_x = round(pair_x + shift, 4)
+    left, middle, right, pair_x, axis, inner, link_column = (
+        round(value + shift, 4) for value in (left, middle, right, pair_x, axis, inner, link_column))
     columns = {tile.name: tile.x for tile in tiles}
-
-    def line(x):
-        return round(x / pitch)
+    outer = round(2 * axis - inner, 4)
 
     # Strap each tail's drain bus with a Via2 cluster every eight slots
     bus = mirror.slot
-    strap = [line(mirror_x + shift + bus * (slot + 0.5)) for slot in range(1, mirror.slots - 1, 8)]
+    strap = [line(columns["XM"] + bus * (slot + 0.5)) for slot in range(1, mirror.slots - 1, 8)]
     strap_stub, strap_cuts = 2.88, _cuts_in(2.88, tech)
+    return_column = line(tail_link.x + link.draw(scratch).width / 2)
 
     # Fit the source tracks between Rs and the pair's source buses
     sa_y, sb_y = pair_y + buses["sa"], pair_y + buses["sb"]
@@ -372,50 +436,62 @@ def gain_stage(size=None):
 
     routes = [
         Route("sp", [("XM", "d_tp", c, strap_stub, strap_cuts) for c in strap]
-              + [("RS", "minus", line(right), side_stub, side_cuts)], tp_track, width=tp_width),
+              + [("LS", "a", return_column, 0.96, 8)], tp_track, width=tp_width),
+        Route("sp", [("LS", "a", return_column, 0.96, 4), ("RS", "minus", line(right), side_stub, side_cuts)],
+              return_track, width=RETURN_WIDTH),
         Route("sn", [("XM", "d_tn", c, strap_stub, strap_cuts) for c in strap]
               + [("RS", "plus", line(left), side_stub, side_cuts)], tn_track, width=tn_width),
         Route("sp", [("XP", "sa", line(left)), ("XP", "sa", line(right)), ("RS", "minus", line(left)),
                      ("RS", "minus", line(right))], sa_track, stub=side_stub, cuts=side_cuts),
         Route("sn", [("XP", "sb", line(middle)), ("RS", "plus", line(middle))], sb_track, width=sb_width,
               stub=middle_stub, cuts=middle_cuts),
-        Route("vss", [("PR", "tie", line(pair_x + pitch)), ("MR", "tie", line(pair_x + pitch)),
-                      ("LR", "tie", line(columns["LR"] + band))], link_track),
+        Route("vss", [("PR", "tie", line(pair_x + pitch)), ("MR", "tie", line(pair_x + pitch))], link_track),
+        Route("vss", [("PR", "tie", line(axis)), ("LR", "tie", line(axis))], upper_track),
     ]
 
-    # Take the outputs and gates along the tracks of their buses, each drain at three places
-    taps = [line(pair_x + pair_drawn.width * share) for share in (0.1, 0.5, 0.9)]
-    outputs = {"outn": "da", "outp": "db"}
-    for net, bus_name in outputs.items():
-        side = "P" if net == "outp" else "N"
-        pins = [("XP", bus_name, c, 4.8, _cuts_in(4.8, tech)) for c in taps]
-        pins += [("XR", "b2" if net == "outp" else "a2", None, 1.92, 4)]
-        pins += [(f"RB{side}{number}", "minus") for number in range(1, parts["branches"] + 1)]
-        if "neutral" in parts:
-            pins.append((f"CN{side}", "bottom"))
-        routes.append(Route(net, pins, round((pair_y + buses[bus_name]) / pitch)))
-    for net, bus_name, side in (("g1p", "ga", "P"), ("g1n", "gb", "N")):
-        pins = [("XP", bus_name, taps[0], 0.96, 2), (f"C{side}", "top"), (f"B{side}", "minus")]
-        if "neutral" in parts:
+    # Tap each gate and output bus at its own end of the pair, g1p and outp left and g1n and outn right
+    near = {"P": line(inner + band + TAP_STUB / 2), "N": line(outer - band - TAP_STUB / 2)}
+    sides = {"P": ("g1p", "ga", "outp", "db", "CP", "BP"), "N": ("g1n", "gb", "outn", "da", "CN", "BN")}
+    for side, (gate, gate_bus, out, out_bus, plate, bias_tile) in sides.items():
+        tap = (near[side], TAP_STUB, TAP_CUTS)
+        pins = [("XP", gate_bus, *tap), (plate, "top", None, 0.96, 2), (bias_tile, "minus" if side == "P" else "plus")]
+        if neutral:
             pins.append((f"CN{side}", "top"))
-        routes.append(Route(net, pins, round((pair_y + buses[bus_name]) / pitch)))
-    routes.append(Route("vb", [("BP", "plus"), ("BN", "plus")], round(bias_y / pitch) - 1))
+        routes.append(Route(gate, pins, track[gate_bus], width=GATE_WIDTH))
 
-    # Join the switch gates, and each switch to its branch
-    for number in range(1, parts["branches"] + 1):
-        routes.append(Route(f"s{number}", [(f"SWP{number}", "g"), (f"SWN{number}", "g")], gate_track))
-    for side, number in sides:
-        routes.append(Route(f"b{side}{number}", [(f"SW{side}{number}", "d"), (f"RB{side}{number}", "plus")],
-                            branch_track))
+        # Drop each output onto its link beside the pair, and take it up to the loads and branches
+        link_pin = links[out]
+        column = line(link_column if side == "P" else 2 * axis - link_column)
+        routes.append(Route(out, [("XP", out_bus, *tap), (*link_pin, column, TAP_STUB, TAP_CUTS)], track[out_bus]))
+        pins = [(*link_pin, column, TAP_STUB, 2 * TAP_CUTS), ("XR", "a1" if side == "P" else "b2", None, 1.92, 4)]
+        pins += [(f"RB{side}{number}", "plus") for number in range(1, branches + 1)]
+        routes.append(Route(out, pins, upper_track, width=LOAD_WIDTH))
+    routes.append(Route("vb", [("BP", "plus"), ("BN", "minus")], vb_track))
 
-    # Run vss under the mirror's ring and vdd between the mirror and the loads
+    # Join the switch gates, nested from the outside in, and each switch to its branch above them
+    gate_track = line(switch_y + _centre(switch, "g")[1])
+    drain_track = math.ceil(round((switch_y + switch.height) / pitch, 6))
+    for number in range(1, branches + 1):
+        routes.append(Route(f"s{number}", [(f"SWP{number}", "g"), (f"SWN{number}", "g")],
+                            gate_track + number - 2))
+        for side in ("P", "N"):
+            routes.append(Route(f"b{side}{number}", [(f"SW{side}{number}", "d"), (f"RB{side}{number}", "minus")],
+                                drain_track + number - 1))
+
+    # Gather the switch sources on a track of their own into the n-well ring. Rail taps at their
+    # columns would crowd the wide taps of the main loads, which lie under the switches.
+    source_track = line(switch_y + _centre(switch, "s")[1]) + 1
+    routes.append(Route("vdd", [(f"SW{side}{number}", "s") for side, number in order]
+                        + [("NR", "tie", line(columns["NR"] + well_band))], source_track))
+
+    # Run vss under the mirror's ring, and vdd above the loads' ring
     ring = next(tile for tile in tiles if tile.name == "MR")
     rail_columns = [line(ring.x + 2.4 + step * 19.2) for step in range(int((mirror.width - 2.4) // 19.2) + 1)]
+    well_right = columns["NR"] + well.primitive.draw(scratch).width - well_band
     rails = [
         Rail("vss", [("MR", "tie", c, 1.92, 4) for c in rail_columns], 1),
-        Rail("vdd", [(f"SW{side}{number}", "s") for side, number in sides]
-             + [("NR", "tie", line(columns["NR"] + well_band + count * switch.width))]
-             + [("XR", "a1", None, 1.92, 4), ("XR", "b1", None, 1.92, 4)], vdd_track),
+        Rail("vdd", [("NR", "tie", line(well_right)), ("XR", "a2", None, 1.92, 4), ("XR", "b1", None, 1.92, 4)],
+             rail_track),
     ]
     ports = ["inp", "inn", "outp", "outn", "g1p", "g1n", "vb", "itail", "s1", "s2", "s3", "vdd", "vss"]
     return Placement("gain_stage", ports, tiles, routes, rails=rails)
@@ -424,6 +500,29 @@ def gain_stage(size=None):
 # Degeneration: Rs a side with its route from each pair source bus tap, at the high end
 DEGENERATION_LIMIT = 12.0
 SOURCE_PATHS = {"sp": ("XP.sa", "RS.minus"), "sn": ("XP.sb", "RS.plus")}
+
+
+# Gate route from the coupling's top plate to the pair's gate bus, at the high end
+GATE_ROUTE_LIMIT = 20.0
+
+
+def signal_paths(size):
+    """Legs (net, from pin, to pin) of each gate, output and tail path, each leg along one route.
+
+    A leg counts from the farthest of the pins that match its start, so a tail
+    path runs from its strap's farthest cluster.
+    """
+    links = {"outp": "LP.a", "outn": "LN.a"}
+    if size["stages"][0]["neutralise"]:
+        links = {"outp": "CNP.bottom", "outn": "CNN.bottom"}
+    return {
+        "gate_g1p": [("g1p", "CP.top", "XP.ga")],
+        "gate_g1n": [("g1n", "CN.top", "XP.gb")],
+        "load_outp": [("outp", "XR.a1", links["outp"]), ("outp", links["outp"], "XP.db")],
+        "load_outn": [("outn", "XR.b2", links["outn"]), ("outn", links["outn"], "XP.da")],
+        "tail_sp": [("sp", "XM.d_tp", "LS.a"), ("sp", "LS.a", "RS.minus")],
+        "tail_sn": [("sn", "XM.d_tn", "RS.plus")],
+    }
 
 
 def _least_to(route, start, ends, corner):
@@ -438,7 +537,7 @@ def _least_to(route, start, ends, corner):
 
 
 def stage_figures(routes, size=None):
-    """The gain stage's degeneration a side and the series resistance of its signal routes."""
+    """The gain stage's degeneration a side, its gate and output paths and the series resistance of its routes."""
     size = size or sizing.sizes()
     rs = size["stages"][0]["rs"]
     figures = []
@@ -456,6 +555,21 @@ def stage_figures(routes, size=None):
                             "value": round(side + path, 4), "unit": "ohm",
                             "limit": DEGENERATION_LIMIT if corner == "high" else None,
                             "about": f"Rs a side {side:.2f} ohm plus {path:.2f} ohm from each {start} tap to {ends}"})
+
+    # Follow each gate from its coupling plate, each output from its main load and each tail from its strap
+    for name, legs in signal_paths(size).items():
+        total = 0.0
+        for net, start, end in legs:
+            found = {}
+            for route in routes["routes"]:
+                if route["net"] == net:
+                    found.update(_least_to(route, start, end, "high"))
+            if not found:
+                raise ValueError(f"gain_stage: no route on {net} joins {start} to {end}")
+            total += max(found.values())
+        figures.append({"figure": name, "value": round(total, 4), "unit": "ohm",
+                        "limit": GATE_ROUTE_LIMIT if name.startswith("gate") else None,
+                        "about": " to ".join([legs[0][1]] + [end for _, _, end in legs])})
 
     # List the largest pair of every signal route
     for route in routes["routes"]:

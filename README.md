@@ -50,7 +50,7 @@ the code imports are installed.
 | Path | Contents |
 | --- | --- |
 | `doltile/tech` | layer numbers read from the kit's KLayout layer file, rule values read from the kit's DRC deck, by rule name |
-| `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, rppd and rhigh resistors and the matched load array, cap_cmim array, guard rings |
+| `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, rppd and rhigh resistors and the matched load array, cap_cmim array, guard rings, Metal2 link |
 | `doltile/placement.py` | tiles, routes, rails, rings and common-centroid groups of a placement, and their plain data |
 | `doltile/tiler.py` | draws a placement: tiles on the grid, a ring, routes on Metal2 and Metal3 tracks, Metal4 rails, port labels |
 | `doltile/wires.py` | the kit's sheet and cut resistances, and the series resistance of every route and rail the tiler draws |
@@ -103,6 +103,12 @@ sides, the bottom first, and it is joined to its net by a route or rail like
 any other pin. Note that two ring tiles that abut do not touch, because each
 ring's metal stops short of the edge of its band.
 
+A route reaches only tile pins, so a net that must pass from one track to
+another away from any pin takes a link. `Link(w, h)` is a bare Metal2 bar of
+one net with no device, centred on a grid line of its tile and half of Mn.e
+inside its edges. Each route drops a Via2 array onto the bar, or reaches it by
+a stub. The generator refuses a side below Mn.a and an area below Mn.d.
+
 The tiler refuses a route that touches another net or comes nearer to it than
 the Metal2 and Metal3 space, a Metal2 track that does not cross its pin with
 room for its vias, a via array that its stub or pin cannot hold, a track or
@@ -139,7 +145,7 @@ typical.
 | `routes[].pairs[]` | `from`, `to`, `ohm`, `typical_ohm`, the share of each layer (`layers_ohm`) and the cuts on the path (`cuts`) |
 | `routes[].pins[]` | each pin's layer, stub and cuts, its farthest pin (`far_end`, `to_far_end_ohm`) and its own metal (`pin_metal_ohm`) |
 | `largest` | the signal route pair of the highest resistance in the cell |
-| `figures[]` | figures of the cell's own, for `gain_stage` the degeneration a side and the largest pair of each signal route |
+| `figures[]` | figures of the cell's own, for `gain_stage` the degeneration a side, the gate, output and tail paths, and the largest pair of each signal route |
 
 The pin's own metal is the pin shape from the via to its far end along its
 longer side. It is given apart and not added to the pairs, because the tiler
@@ -186,7 +192,7 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `dac_unit` | one DAC unit: sg13_lv_pmos mirror device (2 um, L 1 um, 2 fingers) with its series switch (1 um, L 0.13 um), placeholder sizes, in an ntap ring | out, gm, sw, vdd |
 | `dac_groups` | 15 DAC units in binary groups of 1, 2, 4 and 8 about the row centre, a tied dummy unit at each end, each group's switch gates, the outputs and the mirror gates joined on Metal3 tracks, in an ntap ring | sw0..sw3, out, gm, vdd |
 | `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 10 and 11 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
-| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 229.44 × 34.56 um (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
+| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 222.24 × 35.04 um (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
 
 The resistor values are those of the kit's models at res_typ and 27 C, from
 the runs in `studies/resistors`. The capacitor values are those of the kit's
@@ -247,25 +253,54 @@ gate bias that sizes() gives. No size is typed into the cell, so it follows the
 sizing point when that changes, and `tests/test_stage.py` builds it at two
 other points as well.
 
+The floorplan is mirrored about the axis of the pair wherever the parts allow.
+The p side (g1p, outp and its branches) lies on the left and the n side on the
+right, so each signal net has a twin of the same shape across the axis.
+
 The tail mirror runs along the bottom of the cell in its own ptap ring. Each
 tail is 16 units of whole fingers at the finger width and L of the sizing's
 tail device, rounded up to at least its width, and the diode-connected master
 is one unit at the row centre, so it carries a sixteenth of a tail. Every
 unit's source is tied to the ring, and the vss rail under the ring taps it
 every 19.2 um. Each drain bus is strapped by a Metal3 track 2.12 um wide, with
-a Via2 cluster every eight slots, and the straps run on past the row to Rs.
+a Via2 cluster every eight slots. The strap of tail n (the upper bus) reaches
+Rs from above. The strap of tail p lies under the other drain bus, so it can
+be reached only past the end of the row. It runs on to a Metal2 link just right
+of the mirror's ring, and a 0.96 um track above the ring brings it back to Rs.
 
-The pair and Rs share a ptap ring at the right end, with Rs under the pair.
-The lower source bus (sa, net sp) drops onto the upper head of Rs on two wide
-Metal2 stubs. The upper bus (sb, net sn) is taken by a Via2 row onto a Metal3
-track that covers both buses and reaches the lower head through one wide stub.
-The outputs and gates leave the pair on Metal3 over their own buses, and every
-part of the stage rises to those tracks on Metal2. From right to left below
-the tracks lie the main loads in a ptap ring, the six branches above their
-switches (in an ntap ring, ordered P1 N1 P2 N2 P3 N3), the neutralisation
-MIMs, the gate bias and the input coupling. Where the coupling is too tall for
-the space under the tracks, it is placed above them. Nothing below Metal5 lies
-under a coupling plate, and Metal4 carries only the two rails.
+The pair and Rs share a ptap ring over the middle of the mirror, with Rs under
+the pair. The lower source bus (sa, net sp) drops onto the upper head of Rs on
+two wide Metal2 stubs. The upper bus (sb, net sn) is taken by a Via2 row onto a
+Metal3 track that covers both buses and reaches the lower head through one
+wide stub.
+
+The gates and outputs leave the pair only at its ends, each on the track of its
+own bus, so no signal track runs along the pair. The nets g1p and outp leave
+on the left and g1n and outn on the right. The coupling capacitors flank the
+pair's ring, each with its top plate towards the pair, and each gate track runs
+straight from its tap to the top plate's pin. The left coupling and the right
+neutralisation MIM are drawn with `CapArray(..., mirror=True)`, which puts the
+top plate's pin on the right of the array. The gate bias resistors and the
+neutralisation MIMs sit between the pair's ring and the coupling, the bias
+above the gate tracks and the neutralisation below them. Because the gate buses lie above the drain buses,
+an output cannot rise from its bus on Metal2. It drops instead onto the bottom
+plate pin of its neutralisation MIM (or a bare link where the sizing has no
+neutralisation), which also takes a 0.68 um track above the pair to the main
+loads and the three branches of that side.
+
+The main loads sit in their ptap ring right above the pair, with their output
+pads either side of the axis. The branches stand beside them, P left and N
+right, with the output at their lower end. The six switches lie above the loads
+in one ntap ring, ordered P1 P2 P3 N3 N2 N1, and a track above the switches
+joins each to the upper end of its branch. The vdd rail runs just above the
+loads' ring and taps the main loads. The switch sources are gathered on a track
+of their own into the n-well ring, which the rail taps, because rail taps at
+the switch columns would crowd the wide taps of the main loads below them.
+
+Nothing below Metal5 lies under a coupling plate, and Metal4 carries only the
+two rails. Each coupling's top-plate pin ends below its gate track and is
+reached by a short stub, because a Via2 array dropped onto the pin would land
+among the pin's own Via2 cuts.
 
 | Port | Net |
 | --- | --- |
@@ -280,24 +315,33 @@ under a coupling plate, and Metal4 carries only the two rails.
 The build prints the degeneration of each side: Rs a side from the drawn width
 plus the route from each tap on the pair's source bus to its Rs head, at the
 high end, which must stay at most 12 ohm (design review, finding 15).
-`tests/test_stage.py` holds it there. It prints the largest pair of every
-signal route as well. At today's sizing point the build gives these values
-(high end, with typical in parentheses):
+`tests/test_stage.py` holds it there. The build also prints each gate route
+from the coupling's top plate to the pair's gate bus, which must stay at most
+20 ohm at the high end, each output path from the main load through its link
+to the drain bus, each tail path from its farthest strap cluster to Rs, and
+the largest pair of every route. At today's sizing point the build gives these
+values (high end, with typical in parentheses where the build prints it):
 
 | Figure | Value |
 | --- | --- |
 | Rs a side and route from sa to Rs (sp) | 6.82 ohm (5.31 ohm) |
 | Rs a side and route from sb to Rs (sn) | 7.73 ohm (5.71 ohm) |
-| tail strap from its farthest cluster to Rs | 18.08 ohm on sp, 17.05 ohm on sn |
-| output route from the main load to the nearest pair tap | 16.77 ohm on outn, 18.04 ohm on outp |
+| gate route from the coupling to the gate bus | 18.52 ohm on g1p, 18.57 ohm on g1n |
+| output path from the main load to the drain bus | 22.93 ohm on outp, 22.91 ohm on outn |
+| tail path from its farthest cluster to Rs | 36.18 ohm on sp (through the link), 12.69 ohm on sn |
+
+You find the stage bench on the schematic and on both extractions, with the
+wiring capacitance of each signal net, in `studies/extraction/results.md`.
 
 Note that these figures cover only what the tiler draws. The pair's own source
 bus from a tap to its units, the unit's Via1 cuts and the finger contacts are
 left out. A hand count over the four units of a side (three single-cut Via1 and
 twelve contacts a unit, and the 0.2 um bus to the nearer tap) gives about
-2.6 ohm more a side at the high end. The main loads also see about 15 ohm in
-their vdd tap, because the Metal1 pad on the head of a 2 um rppd holds only
-one row of four Via1 cuts.
+2.6 ohm more a side at the high end. The drain and gate buses are tapped at
+one end only, so each output and gate path also takes the pair's own bus,
+0.2 um of Metal2 that measures 17 ohm end to end at the high end. The main
+loads also see about 15 ohm in their vdd tap, because the Metal1 pad on the
+head of a 2 um rppd holds only one row of four Via1 cuts.
 
 ## Layout checks
 
