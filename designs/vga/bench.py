@@ -1,6 +1,7 @@
 # Stage bench deck
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,10 @@ COMMAND = "python -m designs.vga.bench"
 # Load of the second stage's outputs, as on every stage output of the chain
 NEXT_LOAD_F = chain.OUTPUT_ALLOWANCE_F
 MIRROR_RATIO = 16
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def deck(design=None):
@@ -80,6 +85,38 @@ def deck(design=None):
             ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def figures(output):
+    """Figures that a bench run printed as 'name = number'."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def run(netlist, corner, folder, design=None):
+    """The stage bench on a netlist of gain_stage, outside signoff, for the project's own tests."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"{netlist}: no netlist of gain_stage")
+    text = netlist.read_text()
+    if not re.search(r"^\.subckt\s+gain_stage\b", text, re.MULTILINE | re.IGNORECASE) \
+            or not re.search(r"^\.ends", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"{netlist}: no whole gain_stage subcircuit")
+    vdd = chain.CORNERS[corner][3]
+    body = deck(design).replace("{vdd}", str(vdd)).splitlines()
+    lines = body[:2] + [line for line in chain.header(corner)[1:]] + [f".include {netlist.resolve()}"] + body[2:]
+    output = chain.run([line for line in lines if line != ".end"], folder, "stage")
+    found = figures(output)
+    wanted = [f"{kind}_{name}_l{code}_{unit}" for kind, unit in (("gain", "db"), ("bw", "ghz"), ("vds", "v"))
+              for name in ("top", "bottom") for code in range(chain.BRANCHES + 1)]
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"the stage bench printed no {', '.join(missing[:4])}")
+    return found
 
 
 def main(argv=None):

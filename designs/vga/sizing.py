@@ -182,13 +182,18 @@ def recompute(design_, corner, result):
         rl = (vdd - sum(result["vout"][n]) / 2) / (device["ids"] * units)
         rs = chain.rppd_ohm(chain.rs_width(stage.rs), chain.RPPD_LEAST_L, res) / 2
         gain = general.stage_gain(gm, gds, rl, rs)
-        stages.append({"gm": gm, "gds": gds, "cgd": cgd, "cgg": cgg, "cdb": cdb, "rl": rl, "rs": rs, "gain": gain})
+        side = chain.neutral_side(stage)
+        neutral = (1.5e-15 * side * side + 4 * 40e-18 * side) * cap_scale if side else 0.0
+        stages.append({"gm": gm, "gds": gds, "cgd": cgd, "cgg": cgg, "cdb": cdb, "rl": rl, "rs": rs, "gain": gain,
+                       "neutral": neutral})
 
     # Couplings divide against the next gate, Cgd taken with its Miller factor
     total, poles = 1.0, []
     inputs = []
+    # A cross-coupled MIM swings against its gate, so its Miller factor is 1 - gain
     for n, stage in enumerate(stages):
-        inputs.append(stage["cgg"] - stage["cgd"] + stage["cgd"] * (1 + stage["gain"]))
+        inputs.append(stage["cgg"] - stage["cgd"] + stage["cgd"] * (1 + stage["gain"])
+                      + stage["neutral"] * (1 - stage["gain"]))
     # The input coupling has its bottom plate on the pin
     input_top = couple * chain.TOP_PLATE_PER_F
     divide = [couple / (couple + inputs[0] + input_top)]
@@ -199,7 +204,7 @@ def recompute(design_, corner, result):
     for n, stage in enumerate(stages):
         total *= stage["gain"] * divide[n]
         out = 1 / (1 / stage["rl"] + stage["gds"])
-        load = stage["cdb"] + stage["cgd"] * (1 + 1 / stage["gain"])
+        load = stage["cdb"] + stage["cgd"] * (1 + 1 / stage["gain"]) + stage["neutral"] * (1 - 1 / stage["gain"])
         if n < 2:
             load += chain.ROUTE_BLEED_F + plate_driver + 1 / (1 / couple + 1 / (inputs[n + 1] + plate_gate))
         else:
