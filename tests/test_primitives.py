@@ -5,6 +5,7 @@ import pytest
 
 from doltile.placement import Tile
 from doltile.primitives import GuardRing, MosUnit, Pair, PrimitiveError, enclose
+from doltile.primitives.pair import BUS_SPACING
 
 
 def whole_pitches(value, pitch):
@@ -57,6 +58,42 @@ def test_mos_unit_off_grid_refused():
 def test_mos_unit_strap_below_via_refused():
     with pytest.raises(PrimitiveError, match="strap"):
         MosUnit("nmos", w=1.0, l=0.13, nf=1, source_strap=0.28)
+
+
+def test_short_gate_strip_stops_below_the_drain_strap(tech):
+    full = MosUnit("nmos", w=2.0, l=0.13, nf=2, drain_lift=0.48).draw(fresh_layout(tech)).geometry
+    short = MosUnit("nmos", w=2.0, l=0.13, nf=2, drain_lift=0.48, short_gate=True).draw(fresh_layout(tech)).geometry
+    print(f"gate strip top {full['gate'][3]:.3f} um full, {short['gate'][3]:.3f} um short, "
+          f"drain strap from {short['drain'][1]:.3f} um")
+    assert full["gate"][3] >= full["drain"][3]
+    assert short["gate"][3] < short["drain"][1]
+
+
+def test_short_gate_strip_takes_its_extension(tech):
+    plain = MosUnit("nmos", w=2.0, l=0.13, nf=2, short_gate=True).stack()
+    raised = MosUnit("nmos", w=2.0, l=0.13, nf=2, short_gate=True, gate_extend=0.2).stack()
+    assert raised["gate_top"] == pytest.approx(plain["gate_top"] + 0.2)
+
+
+def test_tied_unit_with_short_gate_refused():
+    MosUnit("nmos", w=1.0, l=0.13, nf=1, tied=True)
+    MosUnit("nmos", w=1.0, l=0.13, nf=1, short_gate=True)
+    with pytest.raises(PrimitiveError, match="tied unit"):
+        MosUnit("nmos", w=1.0, l=0.13, nf=1, tied=True, short_gate=True)
+
+
+@pytest.mark.parametrize("nf", [1, 2, 3, 4])
+def test_narrow_drain_strap_spans_the_drain_columns(tech, nf):
+    wide = MosUnit("nmos", w=nf * 1.0, l=0.13, nf=nf).draw(fresh_layout(tech)).geometry
+    narrow = MosUnit("nmos", w=nf * 1.0, l=0.13, nf=nf, narrow_drain=True).draw(fresh_layout(tech)).geometry
+    reach = tech.rule("V1.a") / 2 + tech.rule("V1.c1")
+    columns = narrow["drain_columns"]
+    print(f"nf {nf}: drain strap {narrow['drain'][0]:.3f} to {narrow['drain'][2]:.3f} um, "
+          f"drain columns {columns[0]:.3f} to {columns[-1]:.3f} um")
+    assert narrow["source"] == wide["source"]
+    assert narrow["drain"][0] == pytest.approx(columns[0] - reach)
+    assert narrow["drain"][2] <= min(columns[-1] + reach, wide["drain"][2]) + 1e-9
+    assert narrow["drain"][0] > wide["drain"][0]
 
 
 def test_mos_unit_fragment():
@@ -125,6 +162,33 @@ def test_pair_buses_are_pins(tech):
         (pin,) = drawn.pins_of(port)
         assert pin.layer == "Metal2"
     assert len(drawn.pins_of("b")) == 2
+
+
+PAIRS = [("nmos", 24.0, 4, 4), ("nmos", 22.0, 5, 2), ("nmos", 4.0, 1, 2), ("nmos", 8.0, 2, 4),
+         ("nmos", 0.6, 1, 2), ("pmos", 4.0, 1, 2)]
+
+
+@pytest.mark.parametrize("kind, w, nf, units", PAIRS)
+def test_pair_buses_keep_their_spacing(tech, kind, w, nf, units):
+    drawn = Pair(kind, w=w, l=0.13, nf=nf, units=units).draw(fresh_layout(tech))
+    heights = {pin.port: (pin.box[1] + pin.box[3]) / 2 for pin in drawn.pins if pin.layer == "Metal2"}
+    order = sorted(heights, key=heights.get)
+    print(f"{kind} w {w} nf {nf}: " + ", ".join(f"{port} {heights[port]:.2f}" for port in order))
+    assert order == ["sa", "sb", "ga", "gb", "da", "db"]
+    for lower, upper in zip(order[1:], order[2:]):
+        assert heights[upper] - heights[lower] >= BUS_SPACING * tech.pitch - 1e-9, (lower, upper)
+
+
+@pytest.mark.parametrize("kind, w, nf, units", PAIRS)
+def test_pair_gate_strips_clear_of_drain_straps(tech, kind, w, nf, units):
+    pair = Pair(kind, w=w, l=0.13, nf=nf, units=units)
+    geometry = pair.unit.draw(fresh_layout(tech)).geometry
+    drawn = pair.draw(fresh_layout(tech))
+    (bus,) = drawn.pins_of("gb")
+    print(f"{kind} w {w} nf {nf}: gate strip top {geometry['gate'][3]:.3f} um, "
+          f"drain strap from {geometry['drain'][1]:.3f} um")
+    assert geometry["gate"][3] <= geometry["drain"][1] + 1e-9
+    assert geometry["gate"][3] >= bus.box[3]
 
 
 @pytest.mark.parametrize("kind", ["ptap", "ntap"])

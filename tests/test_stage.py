@@ -8,6 +8,7 @@ import pytest
 
 from designs.vga import cells, chain, search, sizing
 from doltile import netlister, tiler, wires
+from doltile.primitives import CapArray
 
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim")
 
@@ -203,6 +204,26 @@ def test_signal_tracks_stay_at_their_own_end_of_the_pair(built_point):
             assert box.right <= tech.to_dbu(x) + reach
         else:
             assert box.left >= tech.to_dbu(x + pair.width) - reach
+
+
+def test_tracks_clear_the_capacitor_stacks_of_other_nets(built_point):
+    # Each MIM pin carries a Metal2 to Metal4 stack, of which the tiler knows only the Metal2 pin.
+    # A track of another net across the stack would short the two nets, so look for one here.
+    name, _, placement, built = built_point
+    tech = built.tech
+    stacks = []
+    for tile in placement.tiles:
+        if not isinstance(tile.primitive, CapArray):
+            continue
+        x, y, drawn = built.tiles[tile.name]
+        for pin in drawn.pins:
+            box = db.Box(*[tech.to_dbu(value) for value in (pin.box[0] + x, pin.box[1] + y, pin.box[2] + x, pin.box[3] + y)])
+            stacks.append((tile.name, pin.port, tile.nets[pin.port], db.Region(box)))
+    print(f"{name}: {len(stacks)} capacitor stacks against {len(built.routes)} routes and rails")
+    for net, regions in built.routes:
+        for tile_name, port, stack_net, region in stacks:
+            if stack_net != net:
+                assert regions["Metal3"].interacting(region).is_empty(), f"{net} crosses {tile_name}.{port}"
 
 
 def test_signal_path_without_its_route_refused(built_stage):

@@ -118,12 +118,12 @@ def bias_res():
 def test_row():
     """A pair with its loads and one coupling capacitor, joined on tracks.
 
-    The drain buses lie on tracks 10 and 11, so outn and outp leave the pair
-    on Metal3 and reach the loads and the capacitor's bottom plate by Metal2
-    stubs to the right of the pair. The capacitor sits above the pair, clear
-    of the Metal4 rails, which run under the pair and the loads only. The
-    loads' dummy tie on their left edge is taken to the vss rail, because
-    that edge abuts the pair, not the ring.
+    Each of outn and outp runs on the Metal3 track over its own drain bus, so
+    it leaves the pair on Metal3 and reaches the loads and the capacitor's
+    bottom plate by Metal2 stubs to the right of the pair. The capacitor sits
+    above the pair, clear of the Metal4 rails, which run under the pair and
+    the loads only. The loads' dummy tie on their left edge is taken to the
+    vss rail, because that edge abuts the pair, not the ring.
     """
     pair = Pair("nmos", w=PAIR_W, l=PAIR_L, nf=PAIR_FINGERS, units=2)
     loads = ResistorArray("rppd", w=LOAD_W, l=LOAD_L, segments=LOAD_SEGMENTS)
@@ -134,11 +134,12 @@ def test_row():
         Tile("XR", loads, pair_size.width, 0, {"a1": "outn", "a2": "vdd", "b1": "outp", "b2": "vdd", "sub": "vss"}),
         Tile("XC", cap, 0, pair_size.height, {"top": "cp", "bottom": "outp"}),
     ]
-    routes = [Route("outn", [("XP", "da"), ("XR", "a1")], track=10),
-              Route("outp", [("XP", "db"), ("XR", "b1"), ("XC", "bottom")], track=11)]
+    ring = Ring("ptap", "vss")
+    routes = [Route("outn", [("XP", "da"), ("XR", "a1")], track=track_through(tiles[0], "da", ring)),
+              Route("outp", [("XP", "db"), ("XR", "b1"), ("XC", "bottom")], track=track_through(tiles[0], "db", ring))]
     rails = [Rail("vss", [("ring", "tie"), ("XR", "sub")], track=1), Rail("vdd", [("XR", "a2"), ("XR", "b2")], track=4)]
     return Placement("test_row", ["inp", "inn", "outp", "outn", "sp", "sn", "cp", "vdd", "vss"],
-                     tiles, routes, ring=Ring("ptap", "vss"), rails=rails)
+                     tiles, routes, ring=ring, rails=rails)
 
 
 def tail_mirror():
@@ -294,15 +295,21 @@ def gain_stage(size=None):
     return_track = math.ceil(round((strap_top + space + RETURN_WIDTH / 2) / pitch, 6))
     return_top = round(return_track * pitch + RETURN_WIDTH / 2, 4)
 
-    # Raise the pair until Rs clears the mirror's ring and the coupling plates clear the return.
-    # Each coupling's top-plate stack ends below the gate tracks, because a route's Via2 array
-    # dropped onto the stack would land among the stack's own Via2 cuts.
+    # Put the pair just high enough for Rs to clear the mirror's ring
     buses = {pin.port: round((pin.box[1] + pin.box[3]) / 2, 4) for pin in pair_drawn.pins if pin.layer == "Metal2"}
-    drop = drawn["couple"].pins_of("top")[0].box[3] + GATE_WIDTH / 2 + space - min(buses["ga"], buses["gb"])
-    pair_y = max(_grid_up(mirror_top + band + SOURCE_GAP, pitch), _grid_up(return_top + drop, pitch))
-    couple_y = _grid_down(pair_y - drop, pitch)
+    pair_y = _grid_up(mirror_top + band + SOURCE_GAP, pitch)
     rs_y = round(pair_y - SOURCE_GAP, 4)
     track = {bus: line(pair_y + height) for bus, height in buses.items()}
+    gates = sorted(pair_y + buses[bus] for bus in ("ga", "gb"))
+    signals = sorted(pair_y + buses[bus] for bus in ("ga", "gb", "da", "db"))
+
+    # Keep each coupling's top-plate stack clear of both gate tracks and its plate clear of the return.
+    # A route's Via2 array dropped onto the stack would land among the stack's own Via2 cuts, so the
+    # gate track ends beside the stack and reaches it by a short stub.
+    plate_pin = drawn["couple"].pins_of("top")[0].box
+    clear = GATE_WIDTH / 2 + space
+    below = _grid_down(gates[0] - clear - plate_pin[3], pitch)
+    couple_y = below if below >= return_top else _grid_up(max(return_top, gates[-1] + clear - plate_pin[1]), pitch)
 
     # Centre the pair over the mirror's row
     pair_x = _grid_near(mirror_x + mirror.row_right / 2 - pair_drawn.width / 2, pitch)
@@ -340,9 +347,10 @@ def gain_stage(size=None):
     tiles.append(Tile("LS", link, round(2 * band + drawn["mirror"].width, 4), link_y, {"a": "sp"}))
     tail_link = tiles[-1]
 
-    # Put each side's output link under its output track: the neutralisation's bottom plate, else a bare link
+    # Put each side's output link under the signal tracks: the neutralisation's bottom plate, else a bare link.
+    # The output's Metal2 drop to it passes under the gate track.
     link_column = round(inner - 6 * pitch, 4)
-    out_low = pair_y + min(buses["da"], buses["db"]) - ROUTE_WIDTH / 2 - space
+    out_low = signals[0] - GATE_WIDTH / 2 - space
     if neutral:
         cap = drawn["neutral"]
         low_y = _grid_down(out_low - cap.pins_of("top")[0].box[3], pitch)
@@ -362,10 +370,10 @@ def gain_stage(size=None):
         links = {"outp": ("LP", "a"), "outn": ("LN", "a")}
     low_top = _grid_up(max(tile.y + tile.primitive.draw(scratch).height for tile in tiles[-2:]), pitch)
 
-    # Put the gate bias beside the pair's ring over the links, its vb track a free track above the gate tracks
+    # Put the gate bias beside the pair's ring over the links, its vb track a free track above the signal tracks
     _, bias_pad = _centre(bias, "minus")
     bias_x = round(inner - bias.width, 4)
-    bias_y = max(low_top, _grid_up((max(track["ga"], track["gb"]) + 2) * pitch - bias_pad, pitch))
+    bias_y = max(low_top, _grid_up(signals[-1] + 2 * pitch - bias_pad, pitch))
     vb_track = line(bias_y + bias_pad)
     tiles += [Tile("BP", parts["bias"], bias_x, bias_y, {"plus": "vb", "minus": "g1p", "sub": "vss"}),
               Tile("BN", parts["bias"], mirrored(bias_x, bias.width), bias_y, {"plus": "g1n", "minus": "vb", "sub": "vss"})]

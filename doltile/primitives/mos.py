@@ -14,21 +14,34 @@ class MosUnit(Primitive):
     The gates meet in a poly strap above the strip, which is contacted by a
     vertical Metal1 gate strip on the left side of the unit. A tied unit
     (a dummy) has all three joined.
+
+    Two options keep the gate's Metal1 away from the drain's. With short_gate
+    the gate strip stops at the poly contact (plus gate_extend) instead of
+    running up beside the drain strap, and with narrow_drain the drain strap
+    spans only the drain columns, not the outer source columns.
     """
 
     prefix = "mos unit"
     ports = ("d", "g", "s", "b")
 
     def __init__(self, kind, w, l, nf=1, source_strap=0.34, drain_strap=0.34,
-                 gate_extend=0.0, tied=False, lift=0.0, drain_lift=0.0, tech=None):
+                 gate_extend=0.0, tied=False, lift=0.0, drain_lift=0.0, short_gate=False,
+                 narrow_drain=False, tech=None):
         super().__init__(tech)
         self.params = {key: value for key, value in locals().items() if key not in ("self", "tech", "__class__")}
+        for option in ("short_gate", "narrow_drain"):
+            if not self.params[option]:
+                del self.params[option]
         self.require(kind in MODELS, f"kind '{kind}' is not nmos or pmos")
         self.require(isinstance(nf, int) and nf >= 1, f"finger count {nf} is below 1")
         self.kind, self.w, self.l, self.nf = kind, float(w), float(l), nf
         self.source_strap, self.drain_strap = float(source_strap), float(drain_strap)
         self.gate_extend = float(gate_extend)
         self.tied = tied
+        self.short_gate = bool(short_gate)
+        self.narrow_drain = bool(narrow_drain)
+        self.require(not (tied and short_gate), "a tied unit joins its drain strap through the gate strip, "
+                     "so it cannot take a short gate strip")
         self.lift, self.drain_lift = float(lift), float(drain_lift)
         self.require(min(self.lift, self.drain_lift) >= 0 and self.tech.on_grid(self.lift)
                      and self.tech.on_grid(self.drain_lift), "lifts must be positive and on the grid")
@@ -59,6 +72,10 @@ class MosUnit(Primitive):
             straps = f"_s{fmt(self.source_strap)}_d{fmt(self.drain_strap)}_g{fmt(self.gate_extend)}"
         if self.lift or self.drain_lift:
             straps += f"_y{fmt(self.lift)}_{fmt(self.drain_lift)}"
+        if self.short_gate:
+            straps += "_sg"
+        if self.narrow_drain:
+            straps += "_nd"
         return f"{self.kind}_w{fmt(self.w)}_l{fmt(self.l)}_nf{self.nf}{straps}{tail}"
 
     def fragment(self):
@@ -95,7 +112,8 @@ class MosUnit(Primitive):
         drain_top = round(drain_bottom + self.drain_strap, 4)
         poly_low = round(finger + rule("Gat.c"), 4)
         poly_high = round(poly_low + cut + 2 * rule("Cnt.d"), 4)
-        gate_top = round(max(drain_top, poly_high + endcap) + self.gate_extend, 4)
+        strip_top = poly_high + endcap if self.short_gate else max(drain_top, poly_high + endcap)
+        gate_top = round(strip_top + self.gate_extend, 4)
 
         bottom_edge = min(source_bottom, -rule("Gat.c"))
         shift_y = round(self.tech.snap(rule("M1.e") - bottom_edge) + self.lift, 4)
@@ -171,19 +189,23 @@ class MosUnit(Primitive):
 
         # Straps across the columns
         strap_left, strap_right = columns[0] - half, columns[-1] + half
+        drain_left, drain_right = strap_left, strap_right
+        if self.narrow_drain:
+            reach = rule("V1.a") / 2 + rule("V1.c1")
+            drain_left, drain_right = columns[1] - reach, min(columns[1::2][-1] + reach, strap_right)
         canvas.rect("Metal1", x(strap_left), y(source_bottom), x(strap_right), y(source_top))
-        canvas.rect("Metal1", x(strap_left), y(drain_bottom), x(strap_right), y(drain_top))
+        canvas.rect("Metal1", x(drain_left), y(drain_bottom), x(drain_right), y(drain_top))
 
         # Dummy ties
         if self.tied:
             canvas.rect("Metal1", x(gate_right), y(source_bottom), x(strap_left), y(source_top))
-            canvas.rect("Metal1", x(gate_right), y(drain_bottom), x(strap_left), y(drain_top))
+            canvas.rect("Metal1", x(gate_right), y(drain_bottom), x(drain_left), y(drain_top))
 
         well = rule("NW.c") if self.kind == "pmos" else 0.0
         width = self.pitch_up(x(active_right + well + margin))
-        height = self.pitch_up(y(max(gate_top, finger + well) + margin))
+        height = self.pitch_up(y(max(gate_top, drain_top, finger + well) + margin))
         source = (x(strap_left), y(source_bottom), x(strap_right), y(source_top))
-        drain = (x(strap_left), y(drain_bottom), x(strap_right), y(drain_top))
+        drain = (x(drain_left), y(drain_bottom), x(drain_right), y(drain_top))
         gate = (x(gate_left), y(source_bottom), x(gate_right), y(gate_top))
         if self.tied:
             pins = [Pin("t", "Metal1", gate)]

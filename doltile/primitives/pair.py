@@ -1,9 +1,14 @@
 # Common-centroid differential pair
 
+import math
+
 from .base import Device, Drawn, Fragment, Pin, Primitive, fmt
 from .mos import MODELS, MosUnit
 
 BUS_WIDTH = 0.2
+
+# Grid pitches between neighbouring gate and drain buses
+BUS_SPACING = 2
 
 
 class Pair(Primitive):
@@ -11,11 +16,13 @@ class Pair(Primitive):
 
     Every device is split into `units` units of nf fingers each. Sources and
     drains of each device are kept apart, so the pair serves split tails.
-    The six nets run on horizontal Metal2 buses across the row: sa and sb over
-    the source straps, da and db over the drain straps, ga and gb over the
-    gate strips above them. Each unit has the same vias to its buses, so both
-    devices see the same wiring. The dummies tie gate, source and drain to the
-    bulk net with Metal1 brought out to the left and right edges of the tile.
+    The six nets run on horizontal Metal2 buses across the row. From the
+    bottom these are sa and sb over the source straps, ga and gb over the gate
+    strips, and da and db over the drain straps. The gate and drain buses lie
+    BUS_SPACING pitches apart, so no signal bus has a neighbour on the next
+    track. Each unit has the same vias to its buses, so both devices see the
+    same wiring. The dummies tie gate, source and drain to the bulk net with
+    Metal1 brought out to the left and right edges of the tile.
     """
 
     prefix = "pair"
@@ -33,16 +40,32 @@ class Pair(Primitive):
         self.unit_w = round(self.w / units, 6)
         self.require(self.tech.on_grid(self.unit_w), f"w / units = {self.unit_w} um is off the grid")
         pitch = self.tech.pitch
-        strap = round(pitch + self.tech.rule("V1.a") + 2 * self.tech.rule("V1.c1"), 4)
-        shape = dict(source_strap=strap, drain_strap=strap, gate_extend=round(2 * pitch, 4), tech=self.tech)
+        least = round(self.tech.rule("V1.a") + 2 * self.tech.rule("V1.c1"), 4)
+        shape = dict(source_strap=round(pitch + least, 4), drain_strap=round(BUS_SPACING * pitch + least, 4),
+                     narrow_drain=True, tech=self.tech)
 
-        # Lift the unit and its drain strap so that every bus lies on a Metal3 track
+        # Lift the unit so that the two source buses lie on the tracks over its source strap
         stack = MosUnit(kind, self.unit_w, self.l, nf, **shape).stack()
         source_mid = stack["shift_y"] + (stack["source_bottom"] + stack["source_top"]) / 2
-        drain_rise = (stack["drain_bottom"] + stack["drain_top"] - stack["source_bottom"] - stack["source_top"]) / 2
         lift = round((pitch / 2 - source_mid) % pitch, 4)
-        drain_lift = round(-drain_rise % pitch, 4)
-        self.unit = MosUnit(kind, self.unit_w, self.l, nf, lift=lift, drain_lift=drain_lift, **shape)
+        first = round((source_mid + lift) / pitch - 0.5)
+
+        # Stack the gate buses over the sources, and reach the upper one with each active unit's short gate strip
+        self.tracks = {"sa": first, "sb": first + 1, "ga": first + 1 + BUS_SPACING, "gb": first + 1 + 2 * BUS_SPACING}
+        probe = MosUnit(kind, self.unit_w, self.l, nf, lift=lift, short_gate=True, **shape).stack()
+        needed = self.tracks["gb"] * pitch + least / 2 - probe["shift_y"] - probe["gate_top"]
+        extend = self.tech.snap(needed) if needed > 0 else 0.0
+        strip_top = probe["shift_y"] + probe["gate_top"] + extend
+
+        # Lift the drain strap under the drain buses, above the gate buses and clear of the gate strips
+        drain_mid = lift + stack["shift_y"] + (stack["drain_bottom"] + stack["drain_top"]) / 2
+        lowest = max(drain_mid / pitch - BUS_SPACING / 2, (strip_top + least / 2) / pitch)
+        self.tracks["da"] = max(self.tracks["gb"] + BUS_SPACING, math.ceil(round(lowest, 6)))
+        self.tracks["db"] = self.tracks["da"] + BUS_SPACING
+        drain_lift = round((self.tracks["da"] + BUS_SPACING / 2) * pitch - drain_mid, 4)
+
+        self.unit = MosUnit(kind, self.unit_w, self.l, nf, lift=lift, drain_lift=drain_lift, gate_extend=extend,
+                            short_gate=True, **shape)
         self.dummy = MosUnit(kind, self.unit_w, self.l, nf, tied=True, lift=lift, drain_lift=drain_lift, **shape)
 
     @property
@@ -85,18 +108,14 @@ class Pair(Primitive):
             x = round(x + unit.width, 4)
         row_width = x
 
-        # Bus heights: two over each strap, two over the gate strips above
-        source = geometry["source"]
-        drain = geometry["drain"]
-        gate = geometry["gate"]
-        source_mid = (source[1] + source[3]) / 2
-        drain_mid = (drain[1] + drain[3]) / 2
-        buses = {
-            "sa": round(source_mid - pitch / 2, 4), "sb": round(source_mid + pitch / 2, 4),
-            "da": round(drain_mid - pitch / 2, 4), "db": round(drain_mid + pitch / 2, 4),
-            "ga": round(drain_mid + 3 * pitch / 2, 4), "gb": round(drain_mid + 5 * pitch / 2, 4),
-        }
-        self.require(gate[3] >= buses["gb"] + via_half + rule("V1.c1") - 1e-9, "gate strip too short for its buses")
+        # Bus heights, and the straps and strips that must hold their vias
+        source, drain, gate = geometry["source"], geometry["drain"], geometry["gate"]
+        buses = {net: round(track * pitch, 4) for net, track in self.tracks.items()}
+        reach = via_half + rule("V1.c1")
+        self.require(gate[3] >= buses["gb"] + reach - 1e-9, "gate strip too short for its buses")
+        self.require(drain[1] <= buses["da"] - reach + 1e-9 and drain[3] >= buses["db"] + reach - 1e-9,
+                     "drain strap does not hold both drain buses")
+        self.require(dummy.height == unit.height, "dummy and unit differ in height")
 
         # Buses over the whole row
         bus_half = BUS_WIDTH / 2
@@ -109,8 +128,6 @@ class Pair(Primitive):
             canvas.rect("Via1", cx - via_half, cy - via_half, cx + via_half, cy + via_half)
 
         # Keep the end vias inside the strap by the Via1 end cap
-        reach = via_half + rule("V1.c1")
-
         def inside(column, strap):
             return min(max(column, strap[0] + reach), strap[2] - reach)
 

@@ -191,7 +191,7 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `tail_mirror` | tail master and code-15 bleed master (both diode-connected) with six tail and six bleed outputs, 14 sg13_lv_nmos devices of 4 units (4 um, L 0.5 um, 2 fingers, placeholder sizes) interdigitated in two rows about one centroid, a tied dummy at each row end, common source, in a ptap ring | gt, gb, tail1..tail6, bleed1..bleed6, vss |
 | `dac_unit` | one DAC unit: sg13_lv_pmos mirror device (2 um, L 1 um, 2 fingers) with its series switch (1 um, L 0.13 um), placeholder sizes, in an ntap ring | out, gm, sw, vdd |
 | `dac_groups` | 15 DAC units in binary groups of 1, 2, 4 and 8 about the row centre, a tied dummy unit at each end, each group's switch gates, the outputs and the mirror gates joined on Metal3 tracks, in an ntap ring | sw0..sw3, out, gm, vdd |
-| `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 10 and 11 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
+| `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 11 and 13 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
 | `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 222.24 × 35.04 um (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
 
 The resistor values are those of the kit's models at res_typ and 27 C, from
@@ -210,6 +210,29 @@ In `tail_mirror` the master nodes gt and gb are the drains of the
 diode-connected masters as well as the gates of their outputs. The DAC's
 switches are PMOS, so a unit conducts when its sw pin is low, and the gain
 bits g3..g0 must drive sw3..sw0 inverted.
+
+### Input pair
+
+The pair (`Pair`) carries its six nets on Metal2 buses across the whole row,
+each on a track of the tile grid, so a route reaches a bus with a Via2 alone.
+The gate and drain buses lie `BUS_SPACING` pitches (0.96 um) apart. In
+Magic's extraction of the stage's pair, whose buses are 33.6 um long, two
+neighbouring buses then couple by 2.2 to 2.5 fF, against about 5.7 fF at the
+0.48 um pitch (see `studies/extraction/results.md`).
+
+| Buses | Track in the tile (stage pair) | Lie over |
+| --- | --- | --- |
+| sa, sb | 1, 2 | the source straps |
+| ga, gb | 4, 6 | the fingers and the poly strap |
+| da, db | 8, 10 | the drain straps |
+
+The gate strip of each active unit stops at its poly contact
+(`MosUnit(..., short_gate=True)`), and its drain strap spans only the drain
+columns (`narrow_drain=True`), so that the gate's Metal1 stays clear of the
+drain's. The dummies keep the full gate strip, because it ties their drain
+strap. Where a tall finger puts the poly contact above the lowest drain track,
+the drain buses move up by a track, which gives `nmos_pair` its drain buses on
+tracks 9 and 11.
 
 ### Mirror array and DAC unit
 
@@ -282,9 +305,10 @@ straight from its tap to the top plate's pin. The left coupling and the right
 neutralisation MIM are drawn with `CapArray(..., mirror=True)`, which puts the
 top plate's pin on the right of the array. The gate bias resistors and the
 neutralisation MIMs sit between the pair's ring and the coupling, the bias
-above the gate tracks and the neutralisation below them. Because the gate buses lie above the drain buses,
-an output cannot rise from its bus on Metal2. It drops instead onto the bottom
-plate pin of its neutralisation MIM (or a bare link where the sizing has no
+above the signal tracks and the neutralisation below them. The output on da
+cannot rise from its bus on Metal2, because db lies above it, so both outputs
+take the same path. Each drops past its gate track onto the bottom plate pin
+of its neutralisation MIM (or a bare link where the sizing has no
 neutralisation), which also takes a 0.68 um track above the pair to the main
 loads and the three branches of that side.
 
@@ -298,9 +322,17 @@ of their own into the n-well ring, which the rail taps, because rail taps at
 the switch columns would crowd the wide taps of the main loads below them.
 
 Nothing below Metal5 lies under a coupling plate, and Metal4 carries only the
-two rails. Each coupling's top-plate pin ends below its gate track and is
-reached by a short stub, because a Via2 array dropped onto the pin would land
-among the pin's own Via2 cuts.
+two rails. Each coupling's top-plate stack is kept clear of both gate tracks
+and reached by a short stub, because a Via2 array dropped onto the stack would
+land among the stack's own Via2 cuts. The stack lies below the gate tracks
+where the coupling then still clears the return of tail p, and above them
+otherwise, as at today's sizing point.
+
+Note that the tiler checks a route's Metal3 against the pins of other nets
+only, and a MIM's pin is its Metal2 alone, although a Metal2 to Metal4 stack
+stands on it. A track of another net across such a stack is a short that only
+LVS would find, so `tests/test_stage.py` looks for one at every sizing point it
+builds.
 
 | Port | Net |
 | --- | --- |
@@ -326,9 +358,9 @@ values (high end, with typical in parentheses where the build prints it):
 | --- | --- |
 | Rs a side and route from sa to Rs (sp) | 6.82 ohm (5.31 ohm) |
 | Rs a side and route from sb to Rs (sn) | 7.73 ohm (5.71 ohm) |
-| gate route from the coupling to the gate bus | 18.52 ohm on g1p, 18.57 ohm on g1n |
-| output path from the main load to the drain bus | 22.93 ohm on outp, 22.91 ohm on outn |
-| tail path from its farthest cluster to Rs | 36.18 ohm on sp (through the link), 12.69 ohm on sn |
+| gate route from the coupling to the gate bus | 18.60 ohm on g1p, 18.50 ohm on g1n |
+| output path from the main load to the drain bus | 23.07 ohm on outp, 23.03 ohm on outn |
+| tail path from its farthest cluster to Rs | 36.16 ohm on sp (through the link), 12.67 ohm on sn |
 
 You find the stage bench on the schematic and on both extractions, with the
 wiring capacitance of each signal net, in `studies/extraction/results.md`.
