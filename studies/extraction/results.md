@@ -20,47 +20,105 @@ netlists stay in `logs/` (ignored by git).
 The wiring capacitance of a net is the sum of every capacitor of the "c"
 netlist on that net, each capacitor counted on both of its nets.
 
+To compare bus stacks of the pair, run `PYTHONPATH=. .venv/bin/python
+studies/extraction/stacks.py` from the repository's root. It draws the stage's
+pair with each candidate stack, extracts each alone in its ptap ring, and
+prints the wiring of the four signal nets with the couplings between them.
+Name candidates on the command line to run only those.
+
 ## Results
 
-The first floorplan placed the pair and Rs at the right end of the mirror and
-the coupling at the far left, with every signal on long Metal3 tracks along
-the top of the cell. The present floorplan centres the pair over the mirror,
-puts the coupling beside the pair and the loads above it, and taps each gate
-and drain bus at its own end of the pair only. Both were measured at the same
-sizing point (the record in `designs/vga/sizing_search.json`).
+Three layouts were measured at the same sizing point (the record in
+`designs/vga/sizing_search.json`), all at tt. The first floorplan placed the
+pair and Rs at the right end of the mirror and the coupling at the far left,
+with every signal on long Metal3 tracks along the top of the cell. The
+mirrored floorplan centres the pair over the mirror, puts the coupling beside
+the pair and the loads above it, and taps each gate and drain bus at its own
+end of the pair only. It was measured first with the pair's six buses on
+neighbouring tracks (0.48 um pitch) and then with the spaced buses that the
+pair has now. The schematic gives 6.77 dB and 6.69 GHz, and the row
+stage_bandwidth asks for at least 3.93 GHz.
 
-| Netlist | Gain, first (dB) | Gain, present (dB) | -3 dB, first (GHz) | -3 dB, present (GHz) |
+| Layout | Gain, "c" (dB) | Gain, "rc" (dB) | -3 dB, "c" (GHz) | -3 dB, "rc" (GHz) |
 | --- | --- | --- | --- | --- |
-| schematic | 6.77 | 6.77 | 6.69 | 6.69 |
-| extracted "c" | 6.17 | 6.57 | 2.49 | 3.61 |
-| extracted "rc" | 6.38 | 6.91 | 2.33 | 3.41 |
+| first floorplan | 6.17 | 6.38 | 2.49 | 2.33 |
+| mirrored floorplan, buses at 0.48 um | 6.57 | 6.91 | 3.61 | 3.41 |
+| mirrored floorplan, spaced buses | 6.63 | 6.97 | 4.02 | 3.79 |
 
-| Net | First floorplan (fF) | Present floorplan (fF) | Pair alone (fF) | Coupling alone (fF) |
-| --- | --- | --- | --- | --- |
-| inp | 15.07 | 15.82 | | 13.57 |
-| inn | 15.00 | 16.64 | | 13.57 |
-| g1p | 70.84 | 33.93 | 18.36 | 9.47 |
-| g1n | 55.53 | 29.27 | 14.19 | 9.47 |
-| outp | 43.31 | 26.12 | 16.88 | |
-| outn | 31.19 | 20.57 | 12.49 | |
-| sp | 202.95 | 218.16 | 14.25 | |
-| sn | 172.89 | 175.66 | 13.94 | |
+The "c" row now meets stage_bandwidth, and the "rc" row still misses it by
+0.14 GHz. Only tt was run. The other corners and the chain benches were not
+run on the extracted stage.
 
-The routes of the present floorplan add about 6 fF to each gate net and 8 to
-9 fF to each output net, over what the pair and the coupling carry alone. Most
-of what remains belongs to the primitives. The pair's six buses run at the
-0.48 um pitch over its whole width, so the gate bus ga lies beside both gb
-(5.7 fF from g1p to g1n) and db (5.7 fF from g1p to outp), and the drain buses
-lie beside each other (6.1 fF). Each 1 pF coupling carries 4.9 fF from its top
-plate to the substrate, 4.5 fF from its top plate to its bottom plate outside
-the MIM, and 9.0 fF from its bottom plate to the substrate. None of these is in
-the schematic. In the bench every output also carries the next stage's input
-net and, through its coupling, the next stage's gate net, so the output of a
-stage sees the wiring of three nets (outp, the next inp and the next g1p), and
-the pair and the coupling alone account for most of each.
+| Net | First floorplan (fF) | Buses at 0.48 um (fF) | Spaced buses (fF) | Pair alone, 0.48 um (fF) | Pair alone, spaced (fF) | Coupling alone (fF) |
+| --- | --- | --- | --- | --- | --- | --- |
+| inp | 15.07 | 15.82 | 15.97 | | | 13.57 |
+| inn | 15.00 | 16.64 | 16.35 | | | 13.57 |
+| g1p | 70.84 | 33.93 | 25.21 | 18.36 | 10.45 | 9.47 |
+| g1n | 55.53 | 29.27 | 25.08 | 14.19 | 10.24 | 9.47 |
+| outp | 43.31 | 26.12 | 17.94 | 16.88 | 9.17 | |
+| outn | 31.19 | 20.57 | 18.56 | 12.49 | 9.83 | |
+| sp | 202.95 | 218.16 | 216.99 | 14.25 | 14.37 | |
+| sn | 172.89 | 175.66 | 175.36 | 13.94 | 15.03 | |
 
-The nets g1p and outp carry more than g1n and outn because the pair's bus
-order puts ga and db in the middle of the stack. The source nets are dominated
-by the tail straps of the mirror, and sp also lies over the mirror's gate bus
-(66 fF to itail). sp gains 15 fF over the first floorplan because of the
-return of tail p from its link and the longer strap that reaches the link.
+With the buses at 0.48 um, the pair's gate bus ga lay beside both gb (5.7 fF
+from g1p to g1n) and db (5.7 fF from g1p to outp), and the drain buses lay
+beside each other (6.1 fF). Because ga and db sat in the middle of the stack,
+g1p and outp carried about 4 fF more than g1n and outn. With the spaced buses
+the pair carries 8 fF less on g1p, 4 fF less on g1n, 7.7 fF less on outp and
+2.7 fF less on outn, and the two sides of each pair of nets lie within 0.7 fF
+of each other, in the pair alone and in the stage.
+
+Each 1 pF coupling carries 4.9 fF from its top plate to the substrate, 4.5 fF
+from its top plate to its bottom plate outside the MIM, and 9.0 fF from its
+bottom plate to the substrate. None of these is in the schematic. In the bench
+every output also carries the next stage's input net and, through its
+coupling, the next stage's gate net, so the output of a stage sees the wiring
+of three nets (outp, the next inp and the next g1p). The routes of the
+mirrored floorplan add about 5 fF to each gate net and about 9 fF to each
+output net over what the pair and the coupling carry alone. Of that, about
+2 fF lies between g1p and outp and as much between g1n and outn, the two nets
+that leave the pair at the same end. There the output drops onto its link
+under the gate track, and the gate track passes under the neutralisation MIM.
+Another 2.1 to 2.5 fF lies between each output and vb, whose track runs just
+above the pair.
+
+The source nets are dominated by the tail straps of the mirror, and sp also
+lies over the mirror's gate bus (66 fF to itail). sp gained 15 fF over the
+first floorplan because of the return of tail p from its link and the longer
+strap that reaches the link.
+
+## Bus stacks
+
+These stacks of the stage's pair were extracted alone with `stacks.py`. The
+tracks count from the bottom of the pair's tile, and sa and sb lie on tracks 1
+and 2 in every stack. A shield is a vss bus cut onto the gate strips of both
+dummies. "Short" is a gate strip that stops at the
+poly contact, and "narrow" a drain strap over the drain columns only.
+
+| Stack | Tracks | Height (um) | g1p | g1n | outp | outn | g1p-g1n | outp-outn | Gate to own drain |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| pitch | da 7, db 8, ga 9, gb 10 | 5.28 | 18.36 | 14.19 | 16.88 | 12.49 | 5.72 | 6.08 | 1.44, 1.37 |
+| shields | da 7, vss 8, db 9, ga 10, vss 11, gb 12 | 6.24 | 19.08 | 14.91 | 17.81 | 13.42 | 0.23 | 0.57 | 1.81, 1.75 |
+| gates_over, narrow | da 7, db 9, ga 11, gb 13 | 6.72 | 11.39 | 10.77 | 9.33 | 8.43 | 2.17 | 2.43 | 1.07, 1.02 |
+| gates_under_full | ga 4, gb 6, da 8, db 10 | 5.28 | 12.05 | 11.85 | 11.01 | 11.65 | 2.20 | 2.66 | 1.83, 1.91 |
+| gates_under_short | ga 4, gb 6, da 8, db 10 | 5.28 | 10.50 | 10.30 | 10.07 | 10.77 | 2.18 | 2.84 | 0.78, 0.80 |
+| three_pitches, short, narrow | ga 4, gb 7, da 10, db 13 | 6.72 | 9.82 | 8.97 | 9.23 | 9.24 | 1.44 | 1.92 | 0.71, 0.76 |
+| drawn (short, narrow) | ga 4, gb 6, da 8, db 10 | 5.28 | 10.45 | 10.24 | 9.17 | 9.83 | 2.18 | 2.51 | 0.73, 0.74 |
+
+All figures are in fF. The last column gives g1p to outn and g1n to outp.
+
+Shields remove the coupling between the two drains and between the two gates,
+but each bus then lies 0.28 um from a vss bus, so the total on every net rises.
+A source bus cannot serve as the shield, because the source buses must lie over
+the source straps below the fingers. Spacing the buses by two pitches costs
+nothing in height when the gate buses lie under the drain buses, over the
+fingers, because the drain strap then takes the tracks that the gate buses
+used to hold. The gate strip must then stop at its poly contact, or it runs
+beside the taller drain strap and the gate-to-drain coupling of each device
+grows to 1.8 fF. On a gate that coupling counts about (1 + A) times, where A
+is the stage's gain of about 2 in this bench. Three pitches save little more and
+make the pair 1.44 um taller, so the pair keeps two.
+
+Note that with the gate tracks below the drain tracks, each output of the
+stage drops past its gate track onto a link below the signal tracks (see Gain
+stage in the README). The bench rows above were run on that floorplan.
