@@ -476,19 +476,22 @@ def gain_stage(size=None):
         routes.append(Route(out, pins, upper_track, width=LOAD_WIDTH))
     routes.append(Route("vb", [("BP", "plus"), ("BN", "minus")], vb_track))
 
-    # Join the switch gates, nested from the outside in, and each switch to its branch above them
-    gate_track = line(switch_y + _centre(switch, "g")[1])
+    # Join the switch gates, nested from the outside in, and each switch to its branch above them.
+    # The gate tracks stay above the sources' track, which a short switch brings close.
+    source_track = line(switch_y + _centre(switch, "s")[1]) + 1
+    gate_track = max(line(switch_y + _centre(switch, "g")[1]) - 1, source_track + 1)
     drain_track = math.ceil(round((switch_y + switch.height) / pitch, 6))
+    if gate_track + branches > drain_track:
+        raise ValueError(f"gain_stage: a switch {switch.height} um tall leaves no room for {branches} gate tracks")
     for number in range(1, branches + 1):
         routes.append(Route(f"s{number}", [(f"SWP{number}", "g"), (f"SWN{number}", "g")],
-                            gate_track + number - 2))
+                            gate_track + number - 1))
         for side in ("P", "N"):
             routes.append(Route(f"b{side}{number}", [(f"SW{side}{number}", "d"), (f"RB{side}{number}", "minus")],
                                 drain_track + number - 1))
 
     # Gather the switch sources on a track of their own into the n-well ring. Rail taps at their
     # columns would crowd the wide taps of the main loads, which lie under the switches.
-    source_track = line(switch_y + _centre(switch, "s")[1]) + 1
     routes.append(Route("vdd", [(f"SW{side}{number}", "s") for side, number in order]
                         + [("NR", "tie", line(columns["NR"] + well_band))], source_track))
 
