@@ -569,18 +569,20 @@ def stage_figures(routes, size=None):
 
     # Follow each gate from its coupling plate, each output from its main load and each tail from its strap
     for name, legs in signal_paths(size).items():
-        total = 0.0
-        for net, start, end in legs:
-            found = {}
-            for route in routes["routes"]:
-                if route["net"] == net:
-                    found.update(_least_to(route, start, end, "high"))
-            if not found:
-                raise ValueError(f"gain_stage: no route on {net} joins {start} to {end}")
-            total += max(found.values())
-        figures.append({"figure": name, "value": round(total, 4), "unit": "ohm",
-                        "limit": GATE_ROUTE_LIMIT if name.startswith("gate") else None,
-                        "about": " to ".join([legs[0][1]] + [end for _, _, end in legs])})
+        for corner in ("high", "typical"):
+            total = 0.0
+            for net, start, end in legs:
+                found = {}
+                for route in routes["routes"]:
+                    if route["net"] == net:
+                        found.update(_least_to(route, start, end, corner))
+                if not found:
+                    raise ValueError(f"gain_stage: no route on {net} joins {start} to {end}")
+                total += max(found.values())
+            limit = GATE_ROUTE_LIMIT if name.startswith("gate") and corner == "high" else None
+            figures.append({"figure": name + ("" if corner == "high" else "_typical"), "value": round(total, 4),
+                            "unit": "ohm", "limit": limit,
+                            "about": " to ".join([legs[0][1]] + [end for _, _, end in legs])})
 
     # List the largest pair of every signal route
     for route in routes["routes"]:

@@ -8,18 +8,24 @@ mkdir -p "$LOGS"
 
 # One signoff run at a time. signoff sim exits non-zero when a row misses,
 # and the rows are read from the logs below, so carry on.
-echo "schematic"
-signoff sim signoff/vga.toml stage --corner tt --schematic >"$LOGS/schematic.log" || echo "  a row missed"
-echo "extracted, c"
-signoff sim signoff/vga.toml stage --corner tt >"$LOGS/c.log" || echo "  a row missed"
-cp build/signoff/vga.sim.stage/netlists/gain_stage.spice "$LOGS/gain_stage_c.spice"
-echo "extracted, rc"
-signoff sim studies/extraction/rc.toml stage --corner tt >"$LOGS/rc.log" || echo "  a row missed"
+for corner in tt ss_hot ff_cold ss_bcs_hot; do
+	echo "$corner: schematic"
+	signoff sim signoff/vga.toml stage --corner "$corner" --schematic >"$LOGS/schematic_$corner.log" || echo "  a row missed"
+	echo "$corner: extracted, c"
+	signoff sim studies/extraction/c.toml stage --corner "$corner" >"$LOGS/c_$corner.log" || echo "  a row missed"
+	[ "$corner" = tt ] && cp build/signoff/vga_c.sim.stage/netlists/gain_stage.spice "$LOGS/gain_stage_c.spice"
+	echo "$corner: extracted, rc"
+	signoff sim signoff/vga.toml stage --corner "$corner" >"$LOGS/rc_$corner.log" || echo "  a row missed"
+	[ "$corner" = tt ] && cp build/signoff/vga.sim.stage/netlists/gain_stage.spice "$LOGS/gain_stage_rc.spice"
+done
 
 # collected numbers
 {
-	for run in schematic c rc; do
-		grep -h -E "^row stage_(gain|bandwidth)" "$LOGS/$run.log" | sed "s/^/$run: /"
+	for corner in tt ss_hot ff_cold ss_bcs_hot; do
+		for run in schematic c rc; do
+			grep -h -E "^row stage_" "$LOGS/${run}_$corner.log" | sed "s/^/$corner $run: /"
+		done
 	done
 	PYTHONPATH=. .venv/bin/python studies/extraction/wiring.py "$LOGS/gain_stage_c.spice" --parts
+	PYTHONPATH=. .venv/bin/python studies/extraction/routes.py "$LOGS/gain_stage_rc.spice"
 } | tee "$LOGS/summary.log"
