@@ -245,7 +245,8 @@ def misses(result, hand):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the VGA's sizing: sizes, chain table, hand figures, gain law")
     parser.add_argument("command", choices=["sizes", "check", "law", "front"])
-    parser.add_argument("--corners", default=",".join(CHECKED))
+    parser.add_argument("--corners", help="corners, comma-separated (default: the seven of the chain table, "
+                        "or the four of the configuration for the gain law)")
     parser.add_argument("--out", default="build/sizing")
     parser.add_argument("--record", default=str(RECORD))
     parser.add_argument("--report", action="store_true",
@@ -262,7 +263,7 @@ def main(argv=None):
         if args.report:
             tables.write(GENERATED / "front.rst", text, "python -m designs.vga.sizing front --report")
         return 0
-    corners = args.corners.split(",")
+    corners = args.corners.split(",") if args.corners else list(LAW_CORNERS if args.command == "law" else CHECKED)
     for corner in corners:
         if corner not in chain.CORNERS:
             raise SizingCheckError(f"unknown corner {corner}")
@@ -320,7 +321,8 @@ def law_study(design_, corners, folder):
         base = run_corner(design_, corner, folder / corner)
         trim = chain.TRIMS[base["trim"]]
         rows = []
-        laws = [("exponential", design_, None), ("exponential 2.2", replace(design_, ratio=2.2), None),
+        other = 2.5 if abs(design_.ratio - 2.5) > 1e-9 else 2.2
+        laws = [("exponential", design_, None), (f"exponential {other}", replace(design_, ratio=other), None),
                 ("linear", design_, "linear")]
         for name, variant, kind in laws:
             netlist = chain.header(corner) + chain.netlist(variant)
