@@ -69,16 +69,18 @@ def law_table(results):
                   "Least step (dB)"], rows)
 
 
-def front_table(record):
-    """Front of gain against bandwidth inside the supply limit at each front corner."""
+def front_table(record, least_gain=15.0):
+    """Front of gain against bandwidth inside the supply limit at each front corner, from a least gain up."""
     text = ""
     for corner, load_code in record["front_corners"].items():
         entry = record["fronts"][corner]
+        shown = [point for point in entry["front"] if point["gain_db"] >= least_gain]
         rows = [[f"{point['gain_db']:.2f}", f"{point['bw_ghz']:.3f}", f"{point['range_db']:.2f}",
                  f"{point['idd_ma']:.2f}", f"{point['vds_min']:.3f}", _short(record["designs"][point["design"]])]
-                for point in entry["front"]]
+                for point in shown]
         text += f"{corner} (load code {load_code}): {entry['inside']} points inside 8 mA with 0.42 V on " \
-                f"every pair\n\n"
+                f"every pair, {len(entry['front'])} on the front, {len(shown)} of them at {least_gain:g} dB or more" \
+                "\n\n"
         text += table(["Gain (dB)", "-3 dB (GHz)", "Range (dB)", "Supply (mA)", "Least pair Vds (V)", "Design"],
                       rows) + "\n"
     return text
@@ -88,4 +90,4 @@ def _short(point):
     return (f"{point['fingers12']}/{point['fingers3']} x {point['finger_w']} um, RL {point['rl12']}/{point['rl3']}, "
             f"share {point['share3']}, Rs {point['rs']}, C {point['couple_units']}u "
             f"{'bd' if point['bottom_to_driver'] else 'bg'}, Vt {point['vtail']}, "
-            f"{'N' if point['neutralise'] else '-'}, r {point['ratio']}")
+            f"{'N' if point['neutralise'] else '-'}, r {point['ratio']}, sw {point.get('switch_w', 2.0)} um")

@@ -62,10 +62,11 @@ the code imports are installed.
 | `doltile/sizing.py` | gm/ID lookups, first-cut stage sizing, gain and pole figures, the front and the pick of a search |
 | `data/gmid` | the gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, written by `make gmid-tables` |
 | `doltile/build.py` | builds every cell of a block into `build/gds`, `build/spice`, `build/placement` and `build/lef` |
-| `designs/vga` | the amplifier's cells |
+| `designs/vga` | the amplifier's cells, its chain testbench, sizing search and sizing checks, and the stage bench |
+| `doltile/extracted.py` | wire resistors of an extracted netlist and the resistance between two of its nodes |
 | `signoff/` | the sign-off configuration, the copied limits and the pending list |
 | `tests/` | unit tests; `tests/cases` holds inputs written for them |
-| `doc/` | the amplifier's design description and the design review |
+| `doc/` | the amplifier's design description, its sizing and the design review |
 | `studies/` | short simulations that answer review cases, each with its decks, a run script and its results |
 
 ## The tile grid
@@ -192,7 +193,7 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `dac_unit` | one DAC unit: sg13_lv_pmos mirror device (2 um, L 1 um, 2 fingers) with its series switch (1 um, L 0.13 um), placeholder sizes, in an ntap ring | out, gm, sw, vdd |
 | `dac_groups` | 15 DAC units in binary groups of 1, 2, 4 and 8 about the row centre, a tied dummy unit at each end, each group's switch gates, the outputs and the mirror gates joined on Metal3 tracks, in an ntap ring | sw0..sw3, out, gm, vdd |
 | `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 11 and 13 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
-| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 222.24 × 35.04 um (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
+| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 222.24 × 34.08 um at the present sizing (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
 
 The resistor values are those of the kit's models at res_typ and 27 C, from
 the runs in `studies/resistors`. The capacitor values are those of the kit's
@@ -487,6 +488,25 @@ output resistance gives the gain and, with the load, cdb and cgd, a pole at
 the bandwidth. It refuses a gain-bandwidth product above f_T at the chosen
 gm/ID, a gain at or above gm/gds, and a degeneration too large for the
 target, and the message gives the numbers.
+
+### The amplifier's sizing
+
+The amplifier's stages are sized by a search over the whole signal chain,
+which `doc/sizing.rst` describes with its results. The chosen design is kept
+in `designs/vga/sizing_search.json`, which the search writes, and every cell
+and bench takes its sizes from `designs.vga.sizing.sizes()`.
+
+| Command | Result |
+| --- | --- |
+| `make sizing-search` | the five passes of the search and the record (about 30 minutes, outside CI) |
+| `make sizing` | the chain at the seven corners and crossings with the calibration's load pick, the hand figures beside the simulated ones; it fails on a miss that `signoff/pending` does not list, and `make check` runs it |
+| `make sizing-report` | the front, chain and gain-law tables under `doc/generated` |
+| `python -m designs.vga.sizing sizes` | every size of the chosen design |
+| `python -m designs.vga.bench` | the stage bench deck from the sizing (`designs/vga/benches/stage.sp`) |
+
+The stage bench is a `[[bench]]` of `signoff/stage.toml`, which
+`signoff/vga.toml` includes with the rows that hold one stage to its share of
+the chain. `gain_stage` is signed off on its extraction with resistance.
 
 ## Status
 
