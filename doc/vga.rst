@@ -104,6 +104,8 @@ with bcs passives and ff with wcs passives.
 The crossing of ss transistors with bcs resistors at 125 °C and 1.08 V is the
 hardest. There the loads are 0.83 of their wcs value, and one stage of the
 first budget gives only 4.76 dB at the 1.2 mA a tail that the supply limit
-allows, or 14.3 dB for three stages. The stages must therefore be sized at
-this crossing as well as at ss_hot before layout, and the crossing becomes a
-corner of the project's own configuration once the stages meet it.
+allows, or 14.3 dB for three stages. A 2-bit load trim (r1..r0), which the
+calibration sets from gain at the pins, brings the loads back, and the
+crossing is the corner ss_bcs_hot of the project's own configuration. The
+sizing and its results at every corner and crossing are in "Sizing of the
+gain stages".
