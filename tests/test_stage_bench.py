@@ -5,10 +5,17 @@ import shutil
 
 import pytest
 
-from designs.vga import bench, chain, sizing
+from designs.vga import bench, cells, chain, sizing
+from doltile import netlister
 from doltile import sizing as general
 
-NETLIST = "build/spice/gain_stage.spice"
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    """gain_stage's netlist as the netlister writes it from the placement."""
+    path = tmp_path_factory.mktemp("stage") / "gain_stage.spice"
+    path.write_text(netlister.netlist(cells.gain_stage()))
+    return path
 
 
 def test_committed_deck_follows_the_sizing():
@@ -34,9 +41,9 @@ def hand_deck():
     return lines[:2] + chain.header("tt")[1:] + [".include gain_stage.spice"] + circuit + control
 
 
-def test_gain_against_hand_figure(tmp_path):
+def test_gain_against_hand_figure(tmp_path, schematic):
     print("stage bench gain at tt against gm (RL || ro) / (1 + gm Rs) times the coupling's division")
-    shutil.copy(NETLIST, tmp_path / "gain_stage.spice")
+    shutil.copy(schematic, tmp_path / "gain_stage.spice")
     found = bench.figures(chain.run(hand_deck(), tmp_path, "hand"))
     design = sizing.design()
     stage = design.stages[0]
@@ -57,8 +64,8 @@ def test_gain_against_hand_figure(tmp_path):
     assert abs(found["gain"] - hand) < 0.6
 
 
-def test_bench_on_the_schematic(tmp_path):
-    found = bench.run(NETLIST, "tt", tmp_path)
+def test_bench_on_the_schematic(tmp_path, schematic):
+    found = bench.run(schematic, "tt", tmp_path)
     print(f"  gain {found['gain_top_l0_db']:.2f} dB, -3 dB {found['bw_top_l0_ghz']:.2f} GHz")
     assert found["gain_top_l0_db"] > found["gain_bottom_l0_db"]
     assert found["gain_top_l0_db"] > found["gain_top_l3_db"]
@@ -70,8 +77,8 @@ def test_missing_netlist_refused(tmp_path):
 
 
 @pytest.mark.parametrize("cut", ["ends", "half"])
-def test_garbled_netlist_refused(tmp_path, cut):
-    text = open(NETLIST).read()
+def test_garbled_netlist_refused(tmp_path, cut, schematic):
+    text = schematic.read_text()
     if cut == "ends":
         text = text.replace(".ends", "")
     else:
