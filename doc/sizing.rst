@@ -50,8 +50,8 @@ the limits (search record, ``best``).
      - cross-coupled cap_cmim of 2.9 um, gate to the opposite output
      - the same
    * - coupling into the stage
-     - 4 MIM units of 12.855 um (1 pF), bottom plate on the gate side
-     - the same
+     - 4 MIM units of 12.855 um (1 pF), bottom plate on the input pin for stage 1 and on the gate for stage 2
+     - the same, bottom plate on the gate
    * - gate bias
      - rhigh 0.5 um, ten segments of 9.165 um (300 kohm at tt)
      - the same
