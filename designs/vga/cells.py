@@ -547,6 +547,17 @@ def _least_to(route, start, ends, corner):
     return found
 
 
+def _worst_path(routes, net, start, end, corner):
+    """The largest of the least resistances from each start pin on a net to the end pin."""
+    found = {}
+    for route in routes["routes"]:
+        if route["net"] == net:
+            found.update(_least_to(route, start, end, corner))
+    if not found:
+        raise ValueError(f"gain_stage: no route on {net} joins {start} to {end}")
+    return max(found.values())
+
+
 def stage_figures(routes, size=None):
     """The gain stage's degeneration a side, its gate and output paths and the series resistance of its routes."""
     size = size or sizing.sizes()
@@ -554,13 +565,7 @@ def stage_figures(routes, size=None):
     figures = []
     for net, (start, ends) in SOURCE_PATHS.items():
         for corner, res in (("high", "res_wcs"), ("typical", "res_typ")):
-            paths = {}
-            for route in routes["routes"]:
-                if route["net"] == net:
-                    paths.update(_least_to(route, start, ends, corner))
-            if not paths:
-                raise ValueError(f"gain_stage: no route on {net} joins {start} to {ends}")
-            path = max(paths.values())
+            path = _worst_path(routes, net, start, ends, corner)
             side = chain.rppd_ohm(rs["w"], rs["l"], res) / 2
             figures.append({"figure": f"degeneration_{net}" + ("" if corner == "high" else "_typical"),
                             "value": round(side + path, 4), "unit": "ohm",
@@ -572,13 +577,7 @@ def stage_figures(routes, size=None):
         for corner in ("high", "typical"):
             total = 0.0
             for net, start, end in legs:
-                found = {}
-                for route in routes["routes"]:
-                    if route["net"] == net:
-                        found.update(_least_to(route, start, end, corner))
-                if not found:
-                    raise ValueError(f"gain_stage: no route on {net} joins {start} to {end}")
-                total += max(found.values())
+                total += _worst_path(routes, net, start, end, corner)
             limit = GATE_ROUTE_LIMIT if name.startswith("gate") and corner == "high" else None
             figures.append({"figure": name + ("" if corner == "high" else "_typical"), "value": round(total, 4),
                             "unit": "ohm", "limit": limit,
