@@ -3,16 +3,19 @@
 The stage bench (`designs/vga/benches/stage.sp`) drives `gain_stage` into a
 second `gain_stage` and measures the gain at 200 MHz and the -3 dB frequency at
 code 15 and load code 0. It runs on the schematic, on Magic's capacitance-only
-extraction ("c", the project's configuration) and on its extraction with
-resistance ("rc", `rc.toml` in this folder). The gap between the schematic and
-the extracted rows is the cost of the layout's wiring.
+extraction ("c", `c.toml` in this folder) and on its extraction with
+resistance ("rc", on which `signoff/vga.toml` signs the stage off). The gap
+between the schematic and the extracted rows is the cost of the layout's
+wiring.
 
 ## Running the study
 
 Run `make` first, so that `build/` holds the cells. Then run `./run.sh` in this
-folder. It runs the three stage benches at tt one after the other, copies the
-"c" netlist of the stage to `logs/`, and prints the rows and the wiring
-capacitance of each signal net. With `--parts`, `wiring.py` also extracts the
+folder. It runs the three stage benches at tt, ss_hot, ff_cold and ss_bcs_hot
+one after the other, copies the "c" and "rc" netlists of the stage at tt to
+`logs/`, and prints the rows, the wiring capacitance of each signal net, and
+the resistance of the gate, load and source paths in the "rc" netlist beside
+the tiler's figure (`routes.py`). With `--parts`, `wiring.py` also extracts the
 stage's pair alone in its ptap ring and `cap_couple` alone, so that you can
 see what the primitives carry before any route is drawn. The logs and the
 netlists stay in `logs/` (ignored by git).
@@ -122,3 +125,12 @@ make the pair 1.44 um taller, so the pair keeps two.
 Note that with the gate tracks below the drain tracks, each output of the
 stage drops past its gate track onto a link below the signal tracks (see Gain
 stage in the README). The bench rows above were run on that floorplan.
+
+## Four corners and the route resistance
+
+The tables of the stage bench at the four corners, and of the route
+resistance against the "rc" netlist, are in "Sizing of the gain stages",
+section Extraction, from the run of `./run.sh` at the sizing point of the
+search's record. The tables above were run at tt only, before that sizing
+point was chosen.
+
