@@ -2,11 +2,10 @@
 
 import argparse
 import json
-import math
 import random
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import asdict, replace
 from pathlib import Path
 
 from designs.vga import chain
@@ -115,6 +114,19 @@ def evaluate(point, folder, goals=TARGETS):
     return {"point": point, "score": score, "chosen": chosen, "points": results}
 
 
+def evaluate_all(folder, points, goals):
+    """Evaluate points two at a time, in order.
+
+    Each worker thread simulates in a folder of its own, because two runs in
+    one folder would overwrite each other's decks.
+    """
+    def one(point):
+        return evaluate(point, Path(folder) / threading.current_thread().name, goals)
+
+    with ThreadPoolExecutor(max_workers=2, thread_name_prefix="worker") as pool:
+        yield from pool.map(one, points)
+
+
 def search(folder, rounds, log, start=START, steps=STEPS, goals=TARGETS):
     """Coordinate search from a start point, one variable at a time, by count of rounds."""
     folder = Path(folder)
@@ -126,14 +138,12 @@ def search(folder, rounds, log, start=START, steps=STEPS, goals=TARGETS):
 
     def run(points):
         todo = [point for point in points if key(point) not in cache]
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            for number, result in enumerate(pool.map(
-                    lambda item: evaluate(item[1], folder / f"worker{item[0] % 2}", goals), enumerate(todo))):
-                cache[key(todo[number])] = result
-                history.append(result)
-                log(f"  {len(history):4d} score {result['score']:+.4f} " + " ".join(
-                    f"{corner}:{figures['gain_db']:.2f}dB/{figures['bw_ghz']:.2f}GHz/{figures['range_db']:.1f}dB/"
-                    f"{figures['idd_ma']:.2f}mA/{figures['vds_min']:.3f}V" for corner, figures in result["chosen"].items()))
+        for point, result in zip(todo, evaluate_all(folder, todo, goals)):
+            cache[key(point)] = result
+            history.append(result)
+            log(f"  {len(history):4d} score {result['score']:+.4f} " + " ".join(
+                f"{corner}:{figures['gain_db']:.2f}dB/{figures['bw_ghz']:.2f}GHz/{figures['range_db']:.1f}dB/"
+                f"{figures['idd_ma']:.2f}mA/{figures['vds_min']:.3f}V" for corner, figures in result["chosen"].items()))
         return [cache[key(point)] for point in points]
 
     best = run([start])[0]
@@ -156,13 +166,10 @@ def search(folder, rounds, log, start=START, steps=STEPS, goals=TARGETS):
 
 def sample(folder, points, log):
     """Evaluate given points, two at a time."""
-    folder = Path(folder)
     found = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        for number, result in enumerate(pool.map(
-                lambda item: evaluate(item[1], folder / f"worker{item[0] % 2}", LIMITS), enumerate(points)), 1):
-            found.append({"point": result["point"], "score": result["score"], "points": result["points"]})
-            log(f"  {number:4d} score {result['score']:+.4f} {result['point']}")
+    for number, result in enumerate(evaluate_all(folder, points, LIMITS), 1):
+        found.append({"point": result["point"], "score": result["score"], "points": result["points"]})
+        log(f"  {number:4d} score {result['score']:+.4f} {result['point']}")
     return found
 
 
@@ -175,12 +182,16 @@ def worst(chosen):
             "vds_min": min(figures["vds_min"] for figures in chosen.values())}
 
 
+def bounds(goals):
+    """Goals as ("min" or "max", value), with the pairs' headroom added."""
+    found = {name: ("max" if name == "idd_ma" else "min", value) for name, value in goals.items()}
+    found["vds_min"] = ("min", VDS_LEAST)
+    return found
+
+
 def final_pick(evaluated):
     """The design meeting every target with the most margin, else the most margin to the limits."""
-    targets = {name: ("max" if name == "idd_ma" else "min", value) for name, value in TARGETS.items()}
-    targets["vds_min"] = ("min", VDS_LEAST)
-    limits = {name: ("max" if name == "idd_ma" else "min", value) for name, value in LIMITS.items()}
-    limits["vds_min"] = ("min", VDS_LEAST)
+    targets, limits = bounds(TARGETS), bounds(LIMITS)
     designs = []
     for entry in evaluated:
         chosen = {corner: corner_choice(points, entry["point"]["vtail"], LIMITS)
