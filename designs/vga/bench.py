@@ -111,7 +111,7 @@ def run(netlist, corner, folder, design=None):
         raise BenchError(f"{netlist}: no whole gain_stage subcircuit")
     vdd = chain.CORNERS[corner][3]
     body = deck(design).replace("{vdd}", str(vdd)).splitlines()
-    lines = body[:2] + [line for line in chain.header(corner)[1:]] + [f".include {netlist.resolve()}"] + body[2:]
+    lines = body[:2] + chain.header(corner)[1:] + [f".include {netlist.resolve()}"] + body[2:]
     output = chain.run([line for line in lines if line != ".end"], folder, "stage")
     found = figures(output)
     wanted = [f"{kind}_{name}_l{code}_{unit}" for kind, unit in (("gain", "db"), ("bw", "ghz"), ("vds", "v"))

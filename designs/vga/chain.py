@@ -150,6 +150,11 @@ def rs_width(rs, corner="res_wcs"):
     return max(RPPD_LEAST_W, round(round(width / 0.01) * 0.01, 4))
 
 
+def mim_farads(side):
+    """A square cap_cmim at cap_typ: the kit's 1.5 fF/um2 and 40 aF/um of perimeter."""
+    return 1.5e-15 * side * side + 4 * 40e-18 * side
+
+
 def neutral_side(stage):
     """Side of each cross-coupled MIM of a neutralised stage, or None.
 
@@ -207,8 +212,13 @@ def bias_lines(name, vb, gate):
     return lines
 
 
+def outputs(n):
+    """Output nodes of stage n; stage 3 drives the pins."""
+    return ("outp", "outn") if n == 3 else (f"o{n}p", f"o{n}n")
+
+
 def netlist(design):
-    """The whole signal path: termination, three stages, couplings, ideal tails, bleeds and replicas."""
+    """The whole signal path: termination, three stages, couplings, ideal tails, bleeds and gate-bias sources."""
     lines = []
     for index, stage in enumerate(design.stages, 1):
         lines += stage_netlist(f"vga_stage{index}", stage, design)
@@ -244,7 +254,7 @@ def netlist(design):
             lines += coupling_lines(f"{n}N", drive_n, gate_n, design.couple_units, design.bottom_to_driver)
         lines += bias_lines(f"{n}P", vb_of[index], gate_p)
         lines += bias_lines(f"{n}N", vb_of[index], gate_n)
-        out_p, out_n = ("outp", "outn") if n == 3 else (f"o{n}p", f"o{n}n")
+        out_p, out_n = outputs(n)
         lines.append(f"X{n} {gate_p} {gate_n} {out_p} {out_n} s{n}p s{n}n vdd 0 s1 s2 s3 vga_stage{n}")
         lines += [f"IT{n}P s{n}p 0 dc {_fmt(stage.tail)}", f"IT{n}N s{n}n 0 dc {_fmt(stage.tail)}",
                   f"IB{n}P {out_p} 0 dc 0", f"IB{n}N {out_n} 0 dc 0"]
@@ -306,7 +316,7 @@ def probes(prefix):
     """Echo the pair and tail voltages of the present operating point."""
     lines = []
     for n in (1, 2, 3):
-        out_p, out_n = ("outp", "outn") if n == 3 else (f"o{n}p", f"o{n}n")
+        out_p, out_n = outputs(n)
         lines += [f"let vop = v({out_p})", f"let von = v({out_n})", f"echo \"{prefix} vout{n} $&vop $&von\"",
                   f"let vdsp = v({out_n}) - v(s{n}p)", f"let vdsn = v({out_p}) - v(s{n}n)",
                   f"echo \"{prefix} vds{n} $&vdsp $&vdsn\"",
@@ -362,7 +372,7 @@ def rl_lines(design, trim, vdd, force=50e-6):
     lines = []
     for load_code in range(BRANCHES + 1):
         lines += alter_lines(design, 15, trim, load_code, vdd)
-        for step, current in enumerate((0.0, force)):
+        for current in (0.0, force):
             lines += [f"alter IFP dc = {_fmt(current)}", f"alter IFN dc = {_fmt(current)}", "op",
                       "let vop = v(outp)", "let von = v(outn)",
                       f"echo \"pin {load_code} {_fmt(current)} $&vop $&von\"", "destroy all"]

@@ -183,18 +183,18 @@ def recompute(design_, corner, result):
         rs = chain.rppd_ohm(chain.rs_width(stage.rs), chain.RPPD_LEAST_L, res) / 2
         gain = general.stage_gain(gm, gds, rl, rs)
         side = chain.neutral_side(stage)
-        neutral = (1.5e-15 * side * side + 4 * 40e-18 * side) * cap_scale if side else 0.0
+        neutral = chain.mim_farads(side) * cap_scale if side else 0.0
         stages.append({"gm": gm, "gds": gds, "cgd": cgd, "cgg": cgg, "cdb": cdb, "rl": rl, "rs": rs, "gain": gain,
                        "neutral": neutral})
 
-    # Couplings divide against the next gate, Cgd taken with its Miller factor
-    total, poles = 1.0, []
+    # Take Cgd with its Miller factor. A cross-coupled MIM swings against its
+    # gate, so its Miller factor is 1 - gain.
     inputs = []
-    # A cross-coupled MIM swings against its gate, so its Miller factor is 1 - gain
-    for n, stage in enumerate(stages):
+    for stage in stages:
         inputs.append(stage["cgg"] - stage["cgd"] + stage["cgd"] * (1 + stage["gain"])
                       + stage["neutral"] * (1 - stage["gain"]))
-    # The input coupling has its bottom plate on the pin
+    # Divide each coupling against the next gate; the input coupling has its bottom plate on the pin
+    total, poles = 1.0, []
     input_top = couple * chain.TOP_PLATE_PER_F
     divide = [couple / (couple + inputs[0] + input_top)]
     divide += [couple / (couple + inputs[n] + plate_gate) for n in (1, 2)]
