@@ -55,8 +55,90 @@ def test_mirror_miss_past_the_grid_fails(cases):
     messages = problems_of(result)
     print("\n".join(messages))
     assert result.groups[0].mirror == pytest.approx(0.01)
-    assert any("not mirror-symmetric" in text and "dummy unit" in text for text in messages)
+    assert result.groups[0].symmetry == "none"
+    assert any("neither mirror- nor point-symmetric" in text and "dummy unit" in text for text in messages)
     assert not any("centroids do not meet" in text for text in messages)
+
+
+def test_cross_quad_passes(cases):
+    # A B over B A shares one centroid and is point-symmetric, not mirror-symmetric
+    result = symmetry.check_file(case(cases, "cross_quad"), GRID)
+    print(symmetry.table([result], GRID))
+    assert result.groups[0].offset == pytest.approx(0.0)
+    assert result.passed
+    assert result.groups[0].symmetry == "point"
+
+
+# Moving one a unit of the cross-quad by d moves the group centroid by d / 4,
+# so every point image then misses its partner by d / 2
+def test_point_miss_just_inside_the_grid_passes(cases):
+    result = symmetry.check_file(case(cases, "cross_quad_inside"), GRID)
+    print(symmetry.table([result], GRID))
+    assert result.passed
+    group = result.groups[0]
+    assert group.point == pytest.approx(0.0049)
+    assert group.mirror > GRID
+    assert group.symmetry == "point"
+
+
+def test_point_miss_just_past_the_grid_fails(cases):
+    result = symmetry.check_file(case(cases, "cross_quad_past"), GRID)
+    messages = problems_of(result)
+    print("\n".join(messages))
+    group = result.groups[0]
+    assert group.point == pytest.approx(0.0051)
+    assert group.offset <= GRID
+    assert group.symmetry == "none"
+    assert len(messages) == 1
+    assert "neither mirror- nor point-symmetric" in messages[0]
+    assert f"{group.mirror:.4f} um" in messages[0] and "0.0051 um" in messages[0]
+
+
+def test_centroids_meet_without_either_symmetry_fails(cases):
+    # a a b b b a over b b a a a b: both centroids at (6, 2), and neither image holds
+    result = symmetry.check_file(case(cases, "rows_no_symmetry"), GRID)
+    messages = problems_of(result)
+    print(symmetry.table([result], GRID))
+    print("\n".join(messages))
+    group = result.groups[0]
+    assert group.offset == pytest.approx(0.0)
+    assert group.mirror == pytest.approx(2.0) and group.point == pytest.approx(2.0)
+    assert group.symmetry == "none"
+    assert any("neither mirror- nor point-symmetric" in text for text in messages)
+    assert not any("centroids do not meet" in text for text in messages)
+
+
+def test_mirror_symmetry_alone_passes(cases):
+    # A B B A over B A A B is mirror-symmetric, and its point image swaps the roles
+    result = symmetry.check_file(case(cases, "abba_baab"), GRID)
+    print(symmetry.table([result], GRID))
+    assert result.passed
+    group = result.groups[0]
+    assert group.symmetry == "mirror"
+    assert group.mirror == pytest.approx(0.0) and group.point == pytest.approx(2.0)
+
+
+def test_mirror_and_point_symmetry_both_pass(cases):
+    result = symmetry.check_file(case(cases, "abba_both"), GRID)
+    table = symmetry.table([result], GRID)
+    print(table)
+    assert result.passed
+    group = result.groups[0]
+    assert group.symmetry == "both"
+    assert group.mirror == pytest.approx(0.0) and group.point == pytest.approx(0.0)
+    assert "symmetry" in table.splitlines()[0] and " both " in table.splitlines()[1]
+
+
+@pytest.mark.parametrize("name, nearer", [("abba_baab_past", "mirror"), ("cross_quad_past", "point")])
+def test_nearer_miss_whichever_symmetry(cases, name, nearer):
+    result = symmetry.check_file(case(cases, name), GRID)
+    messages = problems_of(result)
+    print("\n".join(messages))
+    group = result.groups[0]
+    assert not result.passed
+    assert group.nearer == nearer
+    assert min(group.mirror, group.point) > GRID
+    assert any(f"nearer miss is the {nearer} image" in text for text in messages)
 
 
 @pytest.mark.parametrize("name", ["one_device", "dummies_only"])
@@ -373,10 +455,3 @@ def test_check_layout_refuses_a_missing_netlist(built, tmp_path, capsys):
     assert check_layout(["--build", str(tmp_path)]) == 1
     assert "pmos_unit.spice does not exist" in capsys.readouterr().out
 
-
-def test_cross_quad_passes(cases):
-    # A B over B A shares one centroid but is point-symmetric, not mirror-symmetric
-    result = symmetry.check_file(case(cases, "cross_quad"), GRID)
-    print(symmetry.table([result], GRID))
-    assert result.groups[0].offset == pytest.approx(0.0)
-    assert result.passed

@@ -22,11 +22,20 @@ class GroupResult:
     device: str = ""            # device whose centroid lies farthest from the group centroid
     offset: float = None        # um
     mirror: float = None        # largest distance from a unit's mirror image to its nearest partner, um
+    point: float = None         # the same for the point image through the group centroid, um
+    symmetry: str = ""          # mirror, point, both or none
     problems: list = field(default_factory=list)
 
     @property
     def passed(self):
         return not self.problems
+
+    @property
+    def nearer(self):
+        """The symmetry whose largest miss is the smaller, mirror on a tie."""
+        if self.mirror is None or self.point is None:
+            return None
+        return "point" if self.point < self.mirror else "mirror"
 
 
 def _number(value):
@@ -53,8 +62,19 @@ def _units(cell, label, entry):
     return parsed
 
 
+def _partners(units, by_role, image):
+    """Largest distance from a unit's image to its nearest unit of the same role, and that unit."""
+    worst, worst_unit = 0.0, None
+    for role, x, y in units:
+        image_x, image_y = image(x, y)
+        nearest = min(math.hypot(other_x - image_x, other_y - image_y) for other_x, other_y in by_role[role])
+        if nearest > worst or worst_unit is None:
+            worst, worst_unit = nearest, (role, x, y)
+    return worst, worst_unit
+
+
 def check_group(cell, name, units, tolerance):
-    """Centroids and mirror symmetry of one group's units."""
+    """Centroids, and mirror or point symmetry, of one group's units."""
     result = GroupResult(cell, name, units=len(units))
 
     # Collect each device's units
@@ -87,20 +107,27 @@ def check_group(cell, name, units, tolerance):
             f"({x:.4f}, {y:.4f}), {result.offset:.4f} um from the group centroid ({centre_x:.4f}, {centre_y:.4f}), "
             f"above the limit of {tolerance} um")
 
-    # Find every unit's partner at its mirror image about the vertical axis
-    worst, worst_unit = 0.0, None
-    for role, x, y in units:
-        image = 2 * centre_x - x
-        nearest = min(math.hypot(other_x - image, other_y - y) for other_x, other_y in by_role[role])
-        if nearest > worst:
-            worst, worst_unit = nearest, (role, x, y)
-    result.mirror = worst
-    if worst > tolerance + SLACK:
-        role, x, y = worst_unit
+    # Find every unit's partner at its mirror image and at its point image
+    images = {"mirror": lambda x, y: (2 * centre_x - x, y),
+              "point": lambda x, y: (2 * centre_x - x, 2 * centre_y - y)}
+    misses = {kind: _partners(units, by_role, image) for kind, image in images.items()}
+    result.mirror, result.point = misses["mirror"][0], misses["point"][0]
+    held = [kind for kind in images if misses[kind][0] <= tolerance + SLACK]
+    if len(held) == 2:
+        result.symmetry = "both"
+    elif held:
+        result.symmetry = held[0]
+    else:
+        result.symmetry = "none"
+        kind = result.nearer
+        role, x, y = misses[kind][1]
+        image_x, image_y = images[kind](x, y)
         result.problems.append(
-            f"{cell}: group {name} is not mirror-symmetric about x = {centre_x:.4f}: the {role} unit at "
-            f"({x:.4f}, {y:.4f}) has no {role} unit within {tolerance} um of its image "
-            f"({2 * centre_x - x:.4f}, {y:.4f}), the nearest is {worst:.4f} um away")
+            f"{cell}: group {name} is neither mirror- nor point-symmetric about its centroid "
+            f"({centre_x:.4f}, {centre_y:.4f}): the mirror image of a unit lies up to {result.mirror:.4f} um and "
+            f"the point image up to {result.point:.4f} um from the nearest unit of its role, above the limit of "
+            f"{tolerance} um. The nearer miss is the {kind} image ({image_x:.4f}, {image_y:.4f}) of the {role} "
+            f"unit at ({x:.4f}, {y:.4f})")
     return result
 
 
@@ -195,17 +222,19 @@ def worst(results):
 
 def table(results, tolerance):
     lines = [f"{'cell':<16} {'group':<10} {'devices':>7} {'units':>5} {'device':<8} "
-             f"{'offset um':>9} {'mirror um':>9}  result"]
+             f"{'offset um':>9} {'mirror um':>9} {'point um':>9} {'symmetry':<8}  result"]
     for cell in results:
         if not cell.groups:
             verdict = "FAIL" if cell.problems else "pass (no groups)"
-            lines.append(f"{cell.cell:<16} {'-':<10} {'-':>7} {'-':>5} {'-':<8} {'-':>9} {'-':>9}  {verdict}")
+            lines.append(f"{cell.cell:<16} {'-':<10} {'-':>7} {'-':>5} {'-':<8} {'-':>9} {'-':>9} {'-':>9} "
+                         f"{'-':<8}  {verdict}")
         for group in cell.groups:
-            offset = "-" if group.offset is None else f"{group.offset:.4f}"
-            mirror = "-" if group.mirror is None else f"{group.mirror:.4f}"
+            offset, mirror, point = ("-" if value is None else f"{value:.4f}"
+                                     for value in (group.offset, group.mirror, group.point))
             verdict = "pass" if group.passed and not cell.problems else "FAIL"
             lines.append(f"{cell.cell:<16} {group.group:<10} {len(group.devices):>7} {group.units:>5} "
-                         f"{group.device or '-':<8} {offset:>9} {mirror:>9}  {verdict}")
+                         f"{group.device or '-':<8} {offset:>9} {mirror:>9} {point:>9} {group.symmetry or '-':<8}  "
+                         f"{verdict}")
     largest = worst(results)
     if largest is None:
         lines.append("worst: no group measured")
