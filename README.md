@@ -393,7 +393,7 @@ sign-off, and the faults `off_centroid` and `no_guard_ring` in
 
 | Check | Reads | Holds | Limit |
 | --- | --- | --- | --- |
-| symmetry | `build/placement/*.json` | every device centroid of a group lies on the group centroid, and every unit has a unit of the same role at its mirror image about the vertical axis through that centroid | 0.005 um, the kit's manufacturing grid |
+| symmetry | `build/placement/*.json` | every device centroid of a group lies on the group centroid, and every unit has a unit of the same role at its mirror image about the vertical axis through that centroid, or else every unit has one at its point image through it | 0.005 um, the kit's manufacturing grid |
 | guard ring | `build/gds/*.gds`, and `build/spice/*.spice` for the devices to expect | every NMOS lies in a closed ptap ring on vss and every PMOS in a closed ntap ring on vdd, no farther from the ring than the latch-up rule allows | LU.b for NMOS and LU.a for PMOS, 20 um each |
 
 ### Symmetry
@@ -401,10 +401,18 @@ sign-off, and the faults `off_centroid` and `no_guard_ring` in
 A group is either a primitive drawn as a common-centroid array (the pair) or a
 set of whole tiles that a placement names, and its units carry the device
 they belong to. The group centroid is the mean of the device centroids, so a
-device of one unit weighs as much as a device of eight. Dummies must be
-mirror-symmetric too, but they do not count towards a centroid. A group with
-fewer than two devices fails, and so does a placement whose common-centroid
-tile has no group in its data.
+device of one unit weighs as much as a device of eight. The point image of a
+unit at (x, y) is (2cx - x, 2cy - y) about the centroid (cx, cy). A cross-quad
+(A B over B A) is point-symmetric only, and A B B A over B A A B is
+mirror-symmetric only. Dummies must follow the same symmetry as the devices,
+but they do not count towards a centroid. A group with fewer than two devices
+fails, and so does a placement whose common-centroid tile has no group in its
+data.
+
+The table gives the largest miss of each symmetry (`mirror um`, `point um`)
+and names the one that holds (`mirror`, `point` or `both`), or `none`. A group
+of no symmetry fails with both misses in its message, and with the unit of the
+nearer one.
 
 ### Guard ring
 
