@@ -14,6 +14,11 @@ from .primitives import GuardRing
 # Cut size, space, and space in an array of more than 3 by 3, by via layer
 VIA_RULES = {"Via1": ("V1.a", "V1.b", "V1.b1"), "Via2": ("Vn.a", "Vn.b", "Vn.b1")}
 
+# Each via with the metals below and above it, Metal1 to TopMetal1
+VIA_STACK = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
+             ("Metal4", "Via4", "Metal5"), ("Metal5", "TopVia1", "TopMetal1")]
+ROUTE_LAYERS = ("Metal2", "Metal3")
+
 
 class TilerError(ValueError):
     pass
@@ -505,26 +510,98 @@ def _rail(built, placement, rail, tech):
     built.rails[rail.net] = ("Metal4", (0.0, low, built.width, high))
 
 
+def _trace(layout, cell, pins, tech):
+    """A drawn cell's own metal on the route layers, by port, and the part that reaches no pin.
+
+    Each pin is followed through the cell's own metals and vias from Metal1 to
+    TopMetal1, and its box counts as metal of its port even where nothing is drawn.
+    Returns ({port: {layer: region}}, {layer: region}) in the cell's dbu.
+    """
+    layers = [VIA_STACK[0][0]] + [upper for _, _, upper in VIA_STACK]
+    metal, cuts = {}, {}
+    for name in layers:
+        layer = tech.layer(name)
+        metal[name] = db.Region(cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype))).merged()
+    for _, via, _ in VIA_STACK:
+        layer = tech.layer(via)
+        cuts[via] = db.Region(cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype)))
+
+    # Grow each port from its pins until no via adds a piece
+    traced = {}
+    for port in dict.fromkeys(pin.port for pin in pins):
+        boxes = {name: _region(tech, [pin.box for pin in pins if pin.port == port and pin.layer == name])
+                 for name in layers}
+        reached = {name: metal[name].interacting(boxes[name]) for name in layers}
+        count = sum(region.count() for region in reached.values())
+        while True:
+            for lower, via, upper in VIA_STACK:
+                joining = cuts[via].interacting(reached[lower]) + cuts[via].interacting(reached[upper])
+                for name in (lower, upper):
+                    reached[name] = metal[name].interacting(reached[name] + joining)
+            grown = sum(region.count() for region in reached.values())
+            if grown == count:
+                break
+            count = grown
+        traced[port] = {name: reached[name] + boxes[name] for name in ROUTE_LAYERS}
+
+    # Keep what no pin reaches apart
+    unknown = {}
+    for name in ROUTE_LAYERS:
+        known = db.Region()
+        for regions in traced.values():
+            known += regions[name]
+        unknown[name] = metal[name] - known
+    return traced, unknown
+
+
+def _tile_metal(built, placement, tech):
+    """Every tile's own metal on the route layers as (tile, net, region) in top-cell dbu.
+
+    The net is None for metal that reaches no pin, or only the pin of a port that the tile leaves unbound.
+    """
+    placed = [(tile.name, tile.nets, built.tiles[tile.name]) for tile in placement.tiles]
+    if built.ring is not None:
+        placed.append((RING, {"tie": placement.ring.net}, (0.0, 0.0, built.ring)))
+    cache = built.layout.__dict__.setdefault("_doltile_traced", {})
+    found = {name: [] for name in ROUTE_LAYERS}
+    for tile_name, nets, (x, y, drawn) in placed:
+        index = drawn.cell.cell_index()
+        if index not in cache:
+            cache[index] = _trace(built.layout, drawn.cell, drawn.pins, tech)
+        traced, unknown = cache[index]
+        move = db.Trans(tech.to_dbu(x), tech.to_dbu(y))
+
+        # Join the ports of one net
+        for name in ROUTE_LAYERS:
+            by_net = {None: unknown[name].dup()}
+            for port, regions in traced.items():
+                by_net.setdefault(nets.get(port), db.Region()).insert(regions[name])
+            for net, region in by_net.items():
+                if not region.is_empty():
+                    found[name].append((tile_name, net, region.transformed(move)))
+    return found
+
+
 def _check_routes(built, placement, tech):
-    """No route touches another net, and every route keeps its space on Metal2 and Metal3."""
+    """No route touches another net or unknown tile metal, and every route keeps its space on Metal2 and Metal3."""
     space = tech.to_dbu(tech.rule("Mn.e"))
-    for layer_name in ("Metal2", "Metal3"):
+    tile_metal = _tile_metal(built, placement, tech)
+    for layer_name in ROUTE_LAYERS:
         everything = db.Region(built.cell.begin_shapes_rec(_layer(built, tech, layer_name))).merged()
-        foreign_pins = []
-        for tile in placement.tiles:
-            x, y, drawn = built.tiles[tile.name]
-            for pin in drawn.pins:
-                if pin.layer == layer_name:
-                    box = db.Box(*[tech.to_dbu(v) for v in (pin.box[0] + x, pin.box[1] + y, pin.box[2] + x, pin.box[3] + y)])
-                    foreign_pins.append((tile.nets[pin.port], box))
         for net, regions in built.routes:
             mine = everything.interacting(regions[layer_name])
             clash = [other for other, other_regions in built.routes
                      if other != net and not mine.interacting(other_regions[layer_name]).is_empty()]
-            clash += [pin_net for pin_net, box in foreign_pins
-                      if pin_net != net and not mine.interacting(db.Region(box)).is_empty()]
             if clash:
                 raise TilerError(f"{placement.name}: route {net} on {layer_name} touches net {sorted(set(clash))[0]}")
+
+            # Refuse tile metal of another net, or of none that a pin gives
+            touched = [(tile_name, other) for tile_name, other, region in tile_metal[layer_name]
+                       if other != net and not mine.interacting(region).is_empty()]
+            if touched:
+                named = [f"net {other} in tile {tile_name}" if other is not None
+                         else f"metal of no known net in tile {tile_name}" for tile_name, other in touched]
+                raise TilerError(f"{placement.name}: route {net} on {layer_name} touches {' and '.join(named)}")
             near = mine.separation_check(everything - mine, space)
             if not near.is_empty():
                 raise TilerError(f"{placement.name}: route {net} on {layer_name} comes nearer than "

@@ -207,8 +207,8 @@ def test_signal_tracks_stay_at_their_own_end_of_the_pair(built_point):
 
 
 def test_tracks_clear_the_capacitor_stacks_of_other_nets(built_point):
-    # Each MIM pin carries a Metal2 to Metal4 stack, of which the tiler knows only the Metal2 pin.
-    # A track of another net across the stack would short the two nets, so look for one here.
+    # Each MIM pin carries a Metal2 to Metal4 stack, and a track of another net across it shorts the
+    # two nets. The tiler refuses one, and this looks again at every sizing point apart from the tiler.
     name, _, placement, built = built_point
     tech = built.tech
     stacks = []

@@ -1,5 +1,7 @@
 # Tiler
 
+import math
+
 import klayout.db as db
 import pytest
 
@@ -459,3 +461,112 @@ def test_ring_tile_side_nearest_the_track_is_tapped(tech):
     (via,) = [box for box in layer_boxes(built, 19) if box.left == tech.to_dbu(2 * tech.pitch) - tech.to_dbu(0.095)]
     print(f"Via1 on the ring at y {via.center().y * tech.dbu:.3f} um of {height} um")
     assert via.center().y * tech.dbu > height / 2
+
+
+# Tile metal of other nets
+
+def cap_between_pads(tech, net, track, width=tiler.ROUTE_WIDTH, pins=None):
+    """A cap_cmim array between two pads of one net, with a route of that net on the given track."""
+    cap = CapArray(w=5.0, l=5.0)
+    cap_width = cap.draw(db.Layout()).width
+    tiles = [Tile("T0", Pad(*PAD), 0, 0, {"a": net}), Tile("C", cap, 3.84, 0, {"top": "t", "bottom": "b"}),
+             Tile("T1", Pad(*PAD), round(3.84 + cap_width, 4), 0, {"a": net})]
+    route = Route(net, pins or [("T0", "a"), ("T1", "a")], track, width=width)
+    return Placement("cap_pads", sorted({net, "t", "b"}), tiles, routes=[route])
+
+
+def stack_box(tech):
+    """The top plate's stack in the tile, from its Metal2 pin, checked against the tile's own Metal3."""
+    layout = db.Layout()
+    drawn = CapArray(w=5.0, l=5.0).draw(layout)
+    (pin,) = drawn.pins_of("top")
+    layer = tech.layer("Metal3")
+    metal3 = db.Region(drawn.cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype))).merged()
+    assert any(polygon.bbox() == db.Box(*[tech.to_dbu(value) for value in pin.box]) for polygon in metal3.each())
+    return pin.box
+
+
+def test_track_across_a_capacitor_stack_refused(tech):
+    box = stack_box(tech)
+    track = round((box[1] + box[3]) / 2 / tech.pitch)
+    assert box[1] < track * tech.pitch < box[3]
+    with pytest.raises(tiler.TilerError) as refused:
+        tiler.build(cap_between_pads(tech, "g", track))
+    message = str(refused.value)
+    print(message)
+    assert "route g on Metal3 touches" in message
+    assert "net t in tile C" in message and "net b in tile C" in message
+
+
+def space_above_stack(tech, nearer):
+    """Track and width whose lower edge lies Mn.e above the stack, less `nearer` um."""
+    box = stack_box(tech)
+    space = tech.rule("Mn.e")
+    track = math.ceil((box[3] + space + tiler.ROUTE_WIDTH / 2) / tech.pitch)
+    width = round(2 * (track * tech.pitch - box[3] - space + nearer), 4)
+    print(f"track {track} at {track * tech.pitch:.2f} um, {width} um wide, stack top {box[3]} um, Mn.e {space} um")
+    return track, width
+
+
+def test_track_at_the_space_from_a_stack_accepted(tech):
+    track, width = space_above_stack(tech, 0.0)
+    built = tiler.build(cap_between_pads(tech, "g", track, width))
+    (trunk,) = [polygon.bbox() for polygon in built.routes[0][1]["Metal3"].each()]
+    assert trunk.bottom - tech.to_dbu(stack_box(tech)[3]) == tech.to_dbu(tech.rule("Mn.e"))
+
+
+def test_track_a_grid_step_inside_the_space_from_a_stack_refused(tech):
+    track, width = space_above_stack(tech, tech.grid)
+    with pytest.raises(tiler.TilerError, match=f"route g on Metal3 comes nearer than {tech.rule('Mn.e')} um"):
+        tiler.build(cap_between_pads(tech, "g", track, width))
+
+
+def test_track_onto_its_own_stack_accepted(tech):
+    box = stack_box(tech)
+    track = round((box[1] + box[3]) / 2 / tech.pitch)
+    placement = cap_between_pads(tech, "t", track, pins=[("T0", "a"), ("C", "top")])
+    placement.tiles[2].nets["a"] = "t"
+    built = tiler.build(placement)
+    (trunk,) = [polygon.bbox() for polygon in built.routes[0][1]["Metal3"].each()]
+    assert trunk.right > tech.to_dbu(3.84 + box[0])
+
+
+class Strap(Primitive):
+    """A test tile of a Metal1 pin and a Metal2 bar on it through one Via1, 3.84 by 3.84 um."""
+
+    ports = ("a",)
+
+    @property
+    def name(self):
+        return "strap"
+
+    @property
+    def params(self):
+        return {}
+
+    def fragment(self):
+        return Fragment(self.ports, [])
+
+    def _draw(self, canvas):
+        canvas.rect("Metal1", 0.24, 0.72, 0.72, 1.68)
+        canvas.rect("Via1", 0.385, 1.105, 0.575, 1.295)
+        canvas.rect("Metal2", 0.24, 1.0, 3.6, 1.4)
+        return Drawn(canvas.cell, 3.84, 3.84, [Pin("a", "Metal1", (0.24, 0.72, 0.72, 1.68))])
+
+
+def test_stub_across_traced_metal2_of_another_net_refused(tech):
+    # The bar is no pin, and reaches the pin only through the tile's Via1
+    tiles = [Tile("T0", Pad(*PAD), 0, 0, {"a": "n"}), Tile("S", Strap(), 0, 4.8, {"a": "s"}),
+             Tile("T1", Pad(*PAD), 3.84 * 3, 0, {"a": "n"})]
+    placement = Placement("strap", ["n", "s"], tiles, routes=[Route("n", [("T0", "a"), ("T1", "a")], 16)])
+    with pytest.raises(tiler.TilerError, match="route n on Metal2 touches net s in tile S"):
+        tiler.build(placement)
+
+
+def test_track_across_metal_of_no_known_net_refused(tech):
+    # The bar reaches no pin, since the tile's only pin is a Metal2 box with nothing drawn under it
+    tiles = [Tile("T0", Pad(*PAD), 0, 0, {"a": "n"}), Tile("E", EdgeMetal("Metal3"), 3.84, 0, {"a": "e"}),
+             Tile("T1", Pad(*PAD), 3.84 * 2, 0, {"a": "n"})]
+    placement = Placement("floating", ["n", "e"], tiles, routes=[Route("n", [("T0", "a"), ("T1", "a")], 4)])
+    with pytest.raises(tiler.TilerError, match="route n on Metal3 touches metal of no known net in tile E"):
+        tiler.build(placement)
