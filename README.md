@@ -110,12 +110,19 @@ one net with no device, centred on a grid line of its tile and half of Mn.e
 inside its edges. Each route drops a Via2 array onto the bar, or reaches it by
 a stub. The generator refuses a side below Mn.a and an area below Mn.d.
 
-The tiler refuses a route that touches another net or comes nearer to it than
-the Metal2 and Metal3 space, a Metal2 track that does not cross its pin with
-room for its vias, a via array that its stub or pin cannot hold, a track or
-stub narrower than Mn.a, a cut count that is not a whole number of at least
-one, a tile that reaches into a ring tile's band, and rails of two nets nearer
-than the wide-metal space.
+The tiler refuses a route whose Metal2 or Metal3 touches another route, or
+the metal of a tile on another net or on no known net, or comes nearer than
+Mn.e to any other shape on its layer. It also refuses a Metal2 track that does
+not cross its pin with room for its vias, a via array that its stub or pin
+cannot hold, a track or stub narrower than Mn.a, a cut count that is not a
+whole number of at least one, a tile that reaches into a ring tile's band, and
+rails of two nets nearer than the wide-metal space.
+
+A tile's metal takes its net from the tile's own pins. Each pin is followed
+through the tile's metals and vias from Metal1 to TopMetal1, and metal that no
+pin reaches is of no known net. The Metal3 of the via stack on a capacitor's
+Metal2 pin therefore carries the pin's net, and a track of another net across
+the stack is refused with the tile, the layer and the net in the message.
 
 Every built cell also gets a LEF abstract in `build/lef`: its size, each port on
 the metal where it is labelled (the rail, where the port has one) and every
@@ -329,11 +336,9 @@ land among the stack's own Via2 cuts. The stack lies below the gate tracks
 where the coupling then still clears the return of tail p, and above them
 otherwise, as at today's sizing point.
 
-Note that the tiler checks a route's Metal3 against the pins of other nets
-only, and a MIM's pin is its Metal2 alone, although a Metal2 to Metal4 stack
-stands on it. A track of another net across such a stack is a short that only
-LVS would find, so `tests/test_stage.py` looks for one at every sizing point it
-builds.
+A MIM's pin is its Metal2 alone, although a Metal2 to Metal4 stack stands on
+it. The tiler refuses a track of another net across the stack, and
+`tests/test_stage.py` also looks for one at every sizing point it builds.
 
 | Port | Net |
 | --- | --- |
