@@ -173,6 +173,42 @@ def test_tail_device_overdrive(tech=None):
     assert half["w"] == pytest.approx(device["w"] / 2, abs=sizing.TAIL_FINGER_W)
 
 
+def test_bleed_device_carries_the_largest_bleed():
+    print("a bleed sink for 0.7 mA at 0.5 V of overdrive at ss and 125 C, 8 fingers and a master of one")
+    table = general.load_table(sizing.TABLES / "sg13_lv_nmos.csv")
+    device = sizing.bleed_device(0.7e-3, table)
+    density = device["density_ua_per_um"] * 1e-6
+    print(f"  {device['fingers']} fingers of {device['finger_w']} um at {device['density_ua_per_um']:.1f} uA/um")
+    assert (device["l"], device["fingers"], device["master_fingers"]) == (sizing.BLEED_L, 8, 1)
+    assert device["w"] == pytest.approx(device["fingers"] * device["finger_w"])
+
+    # Just wide enough: one grid step less on every finger no longer carries the current
+    assert device["w"] * density >= 0.7e-3
+    assert (device["finger_w"] - 0.005) * device["fingers"] * density < 0.7e-3
+
+    # At this overdrive the kit's table gives between 120 and 160 uA/um (122.5 at 0.446 V)
+    assert 120 < device["density_ua_per_um"] < 160
+
+
+def test_bleed_device_keeps_the_least_contacted_finger():
+    table = general.load_table(sizing.TABLES / "sg13_lv_nmos.csv")
+    assert sizing.bleed_device(1e-6, table)["finger_w"] == pytest.approx(0.3)
+
+
+def test_bleed_device_at_an_unswept_length_refused(monkeypatch):
+    table = general.load_table(sizing.TABLES / "sg13_lv_nmos.csv")
+    monkeypatch.setattr(sizing, "BLEED_L", 0.2)
+    with pytest.raises(sizing.SizingCheckError, match="no rows at ss, 125 C, L 0.2 um"):
+        sizing.bleed_device(0.7e-3, table)
+
+
+def test_bleed_device_past_the_swept_overdrive_refused(monkeypatch):
+    table = general.load_table(sizing.TABLES / "sg13_lv_nmos.csv")
+    monkeypatch.setattr(sizing, "BLEED_OVERDRIVE", 2.0)
+    with pytest.raises(sizing.SizingCheckError, match="no sweep point at 2.0 V"):
+        sizing.bleed_device(0.7e-3, table)
+
+
 def test_search_design_keeps_its_tails_inside_the_nominal():
     design = search.design_of(search.START)
     tails = sum(2 * stage.tail for stage in design.stages)

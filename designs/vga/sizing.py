@@ -31,6 +31,13 @@ TAIL_L = 0.5
 TAIL_OVERDRIVE = 0.09
 TAIL_FINGER_W = 5.0
 
+# Bleed sinks: short and at a high overdrive, so that their drains load the
+# outputs little, with the overdrive set at ss and 125 C on the largest bleed.
+# Each sink is BLEED_FINGERS fingers and its master one finger of the same size.
+BLEED_L = 0.13
+BLEED_OVERDRIVE = 0.5
+BLEED_FINGERS = 8
+
 # Corners of the chain table, the four of the configuration first
 CHECKED = ("tt", "ss_hot", "ff_cold", "ss_bcs_hot", "ss_cold", "ff_hot", "ff_wcs_cold")
 LAW_CORNERS = ("tt", "ss_hot", "ff_cold", "ss_bcs_hot")
@@ -62,19 +69,34 @@ def design(path=RECORD):
 
 def tail_device(current, table):
     """Width of a tail source at TAIL_L with its overdrive held at ss and 125 C."""
-    rows = next((sweep for (corner, temp, length), sweep in table.sweeps.items()
-                 if corner == "ss" and temp == 125 and abs(length - TAIL_L) < 1e-6), None)
+    density = _density(table, TAIL_L, TAIL_OVERDRIVE)
+    fingers = math.ceil(current / (density * 1e-6) / TAIL_FINGER_W)
+    return {"w": fingers * TAIL_FINGER_W, "l": TAIL_L, "fingers": fingers, "finger_w": TAIL_FINGER_W,
+            "density_ua_per_um": density}
+
+
+def _density(table, length, overdrive):
+    """Drain current per um of width at ss and 125 C, L length, at a given overdrive."""
+    rows = next((sweep for (corner, temp, swept), sweep in table.sweeps.items()
+                 if corner == "ss" and temp == 125 and abs(swept - length) < 1e-6), None)
     if not rows:
-        raise SizingCheckError(f"{table.source}: no rows at ss, 125 C, L {TAIL_L} um")
+        raise SizingCheckError(f"{table.source}: no rows at ss, 125 C, L {length} um")
     for low, high in zip(rows, rows[1:]):
         over_low, over_high = low["vgs_v"] - low["vth_v"], high["vgs_v"] - high["vth_v"]
-        if over_low <= TAIL_OVERDRIVE <= over_high:
-            fraction = (TAIL_OVERDRIVE - over_low) / (over_high - over_low)
-            density = low["id_ua_per_um"] * (high["id_ua_per_um"] / low["id_ua_per_um"]) ** fraction
-            fingers = math.ceil(current / (density * 1e-6) / TAIL_FINGER_W)
-            return {"w": fingers * TAIL_FINGER_W, "l": TAIL_L, "fingers": fingers, "finger_w": TAIL_FINGER_W,
-                    "density_ua_per_um": density}
-    raise SizingCheckError(f"{table.source}: no sweep point at {TAIL_OVERDRIVE} V of overdrive")
+        if over_low <= overdrive <= over_high:
+            fraction = (overdrive - over_low) / (over_high - over_low)
+            return low["id_ua_per_um"] * (high["id_ua_per_um"] / low["id_ua_per_um"]) ** fraction
+    raise SizingCheckError(f"{table.source}: no sweep point at {overdrive} V of overdrive at L {length} um")
+
+
+def bleed_device(current, table):
+    """Fingers of one bleed sink at BLEED_L that carry the largest bleed at BLEED_OVERDRIVE, ss and 125 C."""
+    density = _density(table, BLEED_L, BLEED_OVERDRIVE)
+    least = 0.3
+    finger_w = max(least, math.ceil(current / (density * 1e-6) / BLEED_FINGERS / 0.005 - 1e-9) * 0.005)
+    finger_w = round(finger_w, 3)
+    return {"w": round(finger_w * BLEED_FINGERS, 3), "l": BLEED_L, "fingers": BLEED_FINGERS, "finger_w": finger_w,
+            "master_fingers": 1, "ratio": BLEED_FINGERS, "current_a": current, "density_ua_per_um": density}
 
 
 def sizes(design_=None, table=None):
@@ -91,6 +113,7 @@ def sizes(design_=None, table=None):
                      "finger_w": stage.w / stage.fingers},
             "tail_code15_a": stage.tail, "tail_code0_a": stage.tail / design_.ratio,
             "tail_device": tail_device(top, table),
+            "bleed_device": bleed_device(top * (1 - 1 / design_.ratio), table),
             "load": {"main_w": load.main_w, "main_l": load.main_l, "main_segments": 2,
                      "main_bcs_ohm": 2 * chain.rppd_ohm(load.main_w, load.main_l, "res_bcs"),
                      "branch_w": chain.BRANCH_W, "branch_l": load.branch_l, "branches": chain.BRANCHES,
