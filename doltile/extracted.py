@@ -5,6 +5,7 @@ from pathlib import Path
 
 SUFFIX = re.compile(r"^(?P<net>.+?)__")
 UNITS = {"": 1.0, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+FARADS = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6}
 
 
 class ExtractedError(ValueError):
@@ -103,3 +104,40 @@ def effective(elements, first, second):
 def net_resistors(elements, net):
     """The resistors of one net."""
     return [element for element in elements if net_of(element[0]) == net and net_of(element[1]) == net]
+
+
+def _farads(text, where):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnu]?)f?", text.strip().lower())
+    if not match:
+        raise ExtractedError(f"{where}: capacitance {text!r} is not a number")
+    return float(match.group(1)) * FARADS[match.group(2)]
+
+
+def capacitance(path):
+    """Wiring capacitance of an extracted netlist in fF: the total on each net and on each pair of nets.
+
+    Every capacitor (C line) counts on both of its nets, and the pieces NET__* of
+    a net's resistance network count on NET. A capacitor between two pieces of
+    one net is left out.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractedError(f"{path}: no such extracted netlist")
+    totals, pairs = {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line[:1] not in ("C", "c"):
+            continue
+        words = line.split()
+        where = f"{path}, line {number}"
+        if len(words) < 4:
+            raise ExtractedError(f"{where}: a capacitor needs two nodes and a value")
+        first, second = net_of(words[1]), net_of(words[2])
+        if first == second:
+            continue
+        value = _farads(words[3], where) * 1e15
+        for here, there in ((first, second), (second, first)):
+            totals[here] = totals.get(here, 0.0) + value
+            pairs[(here, there)] = pairs.get((here, there), 0.0) + value
+    if not totals:
+        raise ExtractedError(f"{path}: no capacitor between two nets")
+    return totals, pairs

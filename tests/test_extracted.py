@@ -60,3 +60,33 @@ def test_garbled_netlist_refused(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(extracted.ExtractedError, match=message):
         extracted.resistors(path)
+
+
+def test_capacitance_by_net(tmp_path):
+    print("2 fF and 3 fF from a to vss, 0.5 fF from a piece of a to b, a capacitor inside a left out")
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell a b vss\nC0 a vss 2f\nC1 a__x1 vss 3e-15\nC2 a__x1 b 0.5f\n"
+                    "C3 a a__x1 9f\nRw0 a a__x1 1.0\n.ends\n")
+    totals, pairs = extracted.capacitance(path)
+    assert totals["a"] == pytest.approx(5.5)
+    assert totals["b"] == pytest.approx(0.5)
+    assert totals["vss"] == pytest.approx(5.0)
+    assert pairs[("a", "b")] == pairs[("b", "a")] == pytest.approx(0.5)
+    assert ("a", "a") not in pairs
+
+
+def test_capacitance_of_a_missing_netlist_refused(tmp_path):
+    with pytest.raises(extracted.ExtractedError, match="no such"):
+        extracted.capacitance(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("C0 a b\n", "two nodes and a value"),
+    ("C0 a b two\n", "not a number"),
+    ("Rw0 a b 1.0\n", "no capacitor between two nets"),
+])
+def test_garbled_capacitance_refused(tmp_path, text, message):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    with pytest.raises(extracted.ExtractedError, match=message):
+        extracted.capacitance(path)

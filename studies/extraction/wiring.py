@@ -1,57 +1,20 @@
 # Wiring capacitance per signal net
 
 import argparse
-import re
 import subprocess
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 from designs.vga import cells
 from doltile import netlister, tiler
+from doltile.extracted import ExtractedError as WiringError
+from doltile.extracted import capacitance as wiring
 from doltile.placement import Placement, Ring, Tile
 
 ROOT = Path(__file__).resolve().parents[2]
 PARTS = ROOT / "build/extraction"
 EXTRACTED = ROOT / "build/extracted"
 NETS = ("inp", "inn", "g1p", "g1n", "outp", "outn", "sp", "sn")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
-VALUE = re.compile(r"([-+0-9.eE]+)([afpn]?)", re.I)
-
-
-class WiringError(ValueError):
-    pass
-
-
-def farads(text, path, number):
-    found = VALUE.fullmatch(text)
-    if not found:
-        raise WiringError(f"{path}:{number}: '{text}' is not a capacitance")
-    return float(found.group(1)) * SCALE[found.group(2).lower()]
-
-
-def wiring(path):
-    """Capacitance on each net in fF, every capacitor counted on both its nets, pieces NET__* on NET."""
-    path = Path(path)
-    if not path.is_file():
-        raise WiringError(f"{path}: no such netlist")
-    totals, partners = defaultdict(float), defaultdict(float)
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0] not in "Cc":
-            continue
-        if len(words) < 4:
-            raise WiringError(f"{path}:{number}: capacitor line with fewer than four fields")
-        first, second = (word.split("__")[0] for word in words[1:3])
-        if first == second:
-            continue
-        value = farads(words[3], path, number) * 1e15
-        for here, there in ((first, second), (second, first)):
-            totals[here] += value
-            partners[(here, there)] += value
-    if not totals:
-        raise WiringError(f"{path}: no capacitor between two nets")
-    return totals, partners
 
 
 def pair_alone():
