@@ -39,13 +39,27 @@ def devices(lines):
 
 
 def expected(design):
-    """The stage netlist of a design, with the tails, their master, the coupling and the gate bias."""
+    """The stage netlist of a design, with the tails, their master, the bleeds, the coupling and the gate bias.
+
+    Each main load of the sizing's two segments is drawn as one segment of the
+    same value at bcs, heads counted.
+    """
     stage = design.stages[0]
     found, _ = devices(chain.stage_netlist("stage", stage, design))
     numbers = sizing.sizes(design)
+    load = numbers["stages"][0]["load"]
+    segment = (load["main_w"], round(load["main_l"], 4))
+    found[("rppd", *segment, None)] -= 4
+    single = chain.rppd_length(2 * chain.rppd_ohm(*segment, "res_bcs"), load["main_w"], "res_bcs")
+    found[("rppd", load["main_w"], round(single, 4), None)] += 2
+    found += Counter()
     tail = numbers["stages"][0]["tail_device"]
     fingers = math.ceil(tail["fingers"] / cells.TAIL_UNITS)
     found[("sg13_lv_nmos", round(tail["finger_w"] * fingers, 4), tail["l"], fingers)] += 2 * cells.TAIL_UNITS + 1
+    bleed = numbers["stages"][0]["bleed_device"]
+    found[("sg13_lv_nmos", bleed["w"], bleed["l"], bleed["fingers"])] += 2
+    master = round(bleed["finger_w"] * bleed["master_fingers"], 4)
+    found[("sg13_lv_nmos", master, bleed["l"], bleed["master_fingers"])] += 1
     side = numbers["coupling"]["unit_side"]
     found[("cap_cmim", side, side, None)] += 2 * numbers["coupling"]["units"]
     bias = numbers["gate_bias"]
@@ -54,7 +68,7 @@ def expected(design):
 
 
 def test_device_list_matches_the_sizing():
-    print("gain_stage devices against chain.stage_netlist() with tails, coupling and gate bias")
+    print("gain_stage devices against chain.stage_netlist() with tails, bleeds, coupling and gate bias")
     placement = cells.gain_stage()
     found, dummies = devices(netlister.netlist(placement).splitlines())
     want = expected(sizing.design())
@@ -62,8 +76,8 @@ def test_device_list_matches_the_sizing():
         print(f"  {key}: layout {found[key]}, sizing {want[key]}")
     assert found == want
 
-    # Dummies: two each beside the pair, the mirror and the main loads
-    assert dummies == 6
+    # Dummies: two each beside the pair and the mirror
+    assert dummies == 4
 
 
 def test_tails_carry_at_least_the_sized_width():
@@ -133,7 +147,8 @@ def test_every_port_labelled_on_metal(built_stage):
 
 # Floorplan
 
-PAIRED = [("CP", "CN"), ("CNP", "CNN"), ("BP", "BN"), ("LP", "LN")] + [(f"RBP{k}", f"RBN{k}") for k in (1, 2, 3)]
+PAIRED = [("CP", "CN"), ("CNP", "CNN"), ("BP", "BN"), ("LP", "LN"), ("RLP", "RLN")]
+PAIRED += [(f"RBP{k}", f"RBN{k}") for k in (1, 2, 3)]
 
 
 @pytest.fixture(scope="module", params=["chosen"] + sorted(POINTS))
@@ -161,16 +176,58 @@ def test_sides_mirror_about_the_pair(built_point):
         checked += 1
     assert checked == len(PAIRED) - 1
 
+    # The bleed sinks mirror across the axis, each at the height of its own output bus
+    lx, _, ldrawn = built.tiles["BLP"]
+    rx, _, rdrawn = built.tiles["BLN"]
+    assert rx + rdrawn.width - axis == pytest.approx(axis - lx, abs=1e-4)
+
+
+def plates_facing(name, placement, built):
+    """The coupling plate on each gate net, after checking that it lies nearer the pair's ring than the other."""
+    ring_x, _, ring = built.tiles["PR"]
+    faces = []
+    for tile_name, inner, gate in (("CP", ring_x, "g1p"), ("CN", ring_x + ring.width, "g1n")):
+        tile = placement.tile(tile_name)
+        x, _, drawn = built.tiles[tile_name]
+        distance = {tile.nets[pin.port]: abs((pin.box[0] + pin.box[2]) / 2 + x - inner) for pin in drawn.pins}
+        outer = next(net for net in distance if net != gate)
+        faces.append(next(port for port, net in tile.nets.items() if net == gate))
+        print(f"  {name} {tile_name}: the {faces[-1]} plate on {gate} {distance[gate]:.2f} um from the pair's ring, "
+              f"{outer} {distance[outer]:.2f} um")
+        assert distance[gate] < distance[outer]
+    return faces
+
 
 def test_coupling_plates_face_the_pair(built_point):
-    _, _, _, built = built_point
-    ring_x, _, ring = built.tiles["PR"]
-    for name, inner in (("CP", ring_x), ("CN", ring_x + ring.width)):
-        x, _, drawn = built.tiles[name]
-        pins = {pin.port: (pin.box[0] + pin.box[2]) / 2 + x for pin in drawn.pins}
-        print(f"  {name}: top plate pin {abs(pins['top'] - inner):.2f} um from the pair's ring, "
-              f"bottom plate pin {abs(pins['bottom'] - inner):.2f} um")
-        assert abs(pins["top"] - inner) < abs(pins["bottom"] - inner)
+    name, _, placement, built = built_point
+    assert plates_facing(name, placement, built) == ["top", "top"]
+
+
+def test_the_other_plate_can_face_the_pair():
+    placement = cells.gain_stage(plate="top_to_input")
+    assert plates_facing("top_to_input", placement, tiler.build(placement)) == ["bottom", "bottom"]
+
+
+def test_bleed_sinks_stand_beside_their_outputs(built_point):
+    name, size, placement, built = built_point
+    x, _, pair = built.tiles["XP"]
+    bleed = size["stages"][0]["bleed_device"]
+    for tile_name, net, edge in (("BLP", "outp", x), ("BLN", "outn", x + pair.width)):
+        tile = placement.tile(tile_name)
+        left, _, drawn = built.tiles[tile_name]
+        print(f"  {name} {tile_name}: drain on {tile.nets['d']}, from x = {left:.2f} to {left + drawn.width:.2f} um, "
+              f"pair edge at {edge:.2f} um")
+        assert tile.nets["d"] == net and tile.nets["g"] == "ibleed"
+        assert round(edge, 4) in (round(left, 4), round(left + drawn.width, 4))
+        assert (tile.primitive.w, tile.primitive.l, tile.primitive.nf) == (bleed["w"], bleed["l"], bleed["fingers"])
+        route = next(route for route in placement.routes if route.net == net and ("XP", "db" if net == "outp" else "da")
+                     in [tuple(pin[:2]) for pin in route.pins])
+        assert (tile_name, "d") in [tuple(pin[:2]) for pin in route.pins]
+
+
+def test_unknown_plate_refused():
+    with pytest.raises(ValueError, match="not one of"):
+        cells.gain_stage(plate="sideways")
 
 
 def test_gate_and_output_paths_short_and_equal(built_point):

@@ -174,6 +174,9 @@ def dac_groups():
 # Gain stage: every size comes from designs.vga.sizing.sizes(), stage 1
 TAIL_UNITS = 16
 
+# Which coupling plate faces the stage's input pin
+PLATES = ("bottom_to_input", "top_to_input")
+
 # Rs sits this far below the pair, which leaves room for the two source tracks
 SOURCE_GAP = 4.8
 
@@ -185,9 +188,12 @@ STRAP_REACH = 1.0
 GATE_WIDTH = 0.28
 LOAD_WIDTH = 0.68
 RETURN_WIDTH = 0.96
+RAIL_WIDTH = 0.96
 
-# Taps on the pair's buses and on the output links, in one row of cuts
+# Taps on the pair's buses and on the output links, in one row of cuts, and the
+# narrower tap on each bleed sink's drain, which carries at most 0.7 mA
 TAP_STUB, TAP_CUTS = 2.88, 7
+BLEED_STUB, BLEED_CUTS = 1.44, 3
 
 
 def _grid_up(value, pitch):
@@ -220,30 +226,48 @@ def _centre(drawn, port):
     return round((box[0] + box[2]) / 2, 4), round((box[1] + box[3]) / 2, 4)
 
 
-def stage_parts(size=None):
-    """Primitives of the gain stage, sized by the sizing's stage 1 entry."""
+def stage_parts(size=None, plate="bottom_to_input"):
+    """Primitives of the gain stage, sized by the sizing's stage 1 entry.
+
+    plate names the coupling plate that faces the stage's input pin: the
+    bottom plate (bottom_to_input) or the top plate (top_to_input). The other
+    plate faces the pair.
+    """
+    if plate not in PLATES:
+        raise ValueError(f"gain_stage: plate '{plate}' is not one of {', '.join(PLATES)}")
     size = size or sizing.sizes()
     stage = size["stages"][0]
     pair = stage["pair"]
     tail = stage["tail_device"]
+    bleed = stage["bleed_device"]
     load = stage["load"]
     bias = size["gate_bias"]
     coupling = size["coupling"]
 
     # Split each tail into TAIL_UNITS units of whole fingers, and give the master one unit
     unit_fingers = math.ceil(tail["fingers"] / TAIL_UNITS)
+
+    # Draw each main load as one segment of the sizing's two in series, heads counted
+    main_ohm = load["main_segments"] * chain.rppd_ohm(load["main_w"], load["main_l"], "res_bcs")
+    main_l = chain.rppd_length(main_ohm, load["main_w"], "res_bcs")
+
+    # Face the pair with the top plate by turning the array, else with the bottom plate
+    top_faces_pair = plate == "bottom_to_input"
     parts = {
         "pair": Pair("nmos", w=pair["w"], l=pair["l"], nf=pair["nf"], units=pair["units"]),
         "mirror": MirrorArray([("mt", 1, "tail", True), ("tp", TAIL_UNITS, "tail"), ("tn", TAIL_UNITS, "tail")],
                               w=round(tail["finger_w"] * unit_fingers, 4), l=tail["l"], nf=unit_fingers, rows=1,
                               tie_source=True, bus_pins=True),
         "rs": Resistor("rppd", w=stage["rs"]["w"], l=stage["rs"]["l"]),
-        "loads": ResistorArray("rppd", w=load["main_w"], l=load["main_l"], segments=load["main_segments"]),
+        "bleed": MosUnit("nmos", bleed["w"], bleed["l"], bleed["fingers"]),
+        "bleed_master": MosUnit("nmos", round(bleed["finger_w"] * bleed["master_fingers"], 4), bleed["l"],
+                                bleed["master_fingers"]),
+        "load": Resistor("rppd", w=load["main_w"], l=main_l),
         "branch": Resistor("rppd", w=load["branch_w"], l=load["branch_l"]),
         "switch": MosUnit("pmos", load["switch_w"], load["switch_l"], 1),
         "bias": Resistor(bias["kind"], w=bias["w"], l=bias["l"], segments=bias["segments"]),
-        "couple": _capacitor(coupling["units"], coupling["unit_side"]),
-        "couple_mirrored": _capacitor(coupling["units"], coupling["unit_side"], mirror=True),
+        "couple_left": _capacitor(coupling["units"], coupling["unit_side"], mirror=top_faces_pair),
+        "couple_right": _capacitor(coupling["units"], coupling["unit_side"], mirror=not top_faces_pair),
         "branches": load["branches"],
     }
     if stage["neutralise"]:
@@ -253,31 +277,36 @@ def stage_parts(size=None):
     return parts
 
 
-def gain_stage(size=None):
-    """Stage 1 of the amplifier: pair, tails, Rs, trimmed loads, neutralisation, coupling and gate bias.
+def gain_stage(size=None, plate="bottom_to_input"):
+    """Stage 1 of the amplifier: pair, tails, Rs, bleed sinks, trimmed loads, neutralisation, coupling, gate bias.
 
     The pair sits over the middle of the tail mirror with Rs under it, and the
     cell is mirrored about the pair's axis wherever the parts allow: the p
-    side (g1p, outp, its branches) on the left and the n side on the right.
-    Each gate and output leaves the pair on the track of its own bus at the
-    near end. The coupling capacitors flank the pair with their top plates
-    facing it, so each gate route is one short track. Each output drops from
-    its track beside the pair onto a link, and a wide track above the pair
-    takes it to the main loads and the branches.
+    side (g1p, outp, its loads) on the left and the n side on the right. Each
+    gate and output leaves the pair on the track of its own bus at the near
+    end, over the bleed sink that stands beside that end. The output climbs
+    from its link to the main load and the branches, which stand on the
+    pair's ring above that end. The gate track runs on to the coupling.
     """
     tech = techmod.default()
     pitch = tech.pitch
     scratch = db.Layout()
-    parts = stage_parts(size)
+    parts = stage_parts(size, plate)
     neutral = "neutral" in parts
     drawn = {name: part.draw(scratch) for name, part in parts.items() if hasattr(part, "draw")}
     pair, mirror, rs = parts["pair"], parts["mirror"], parts["rs"]
     pair_drawn, rs_drawn, bias = drawn["pair"], drawn["rs"], drawn["bias"]
+    bleed, master = drawn["bleed"], drawn["bleed_master"]
     band = GuardRing("ptap", pitch, pitch).band
     well_band = GuardRing("ntap", pitch, pitch).band
     half_bus = mirror.bus_width / 2
     space = tech.rule("Mn.e")
     branches = parts["branches"]
+    top_port = {"bottom_to_input": ("top", "bottom"), "top_to_input": ("bottom", "top")}[plate]
+
+    # Tap the top plate's stack with a stub twice its width, which Mn.f keeps clear of the plate. The
+    # bottom plate runs up to its stack, so a stub there must keep to the stack's width.
+    plate_tap = (1.92, 4) if plate == "bottom_to_input" else (0.96, 2)
 
     def line(x):
         return round(x / pitch)
@@ -301,12 +330,12 @@ def gain_stage(size=None):
     rs_y = round(pair_y - SOURCE_GAP, 4)
     track = {bus: line(pair_y + height) for bus, height in buses.items()}
     gates = sorted(pair_y + buses[bus] for bus in ("ga", "gb"))
-    signals = sorted(pair_y + buses[bus] for bus in ("ga", "gb", "da", "db"))
 
-    # Keep each coupling's top-plate stack clear of both gate tracks and its plate clear of the return.
+    # Keep each coupling's gate-side stack clear of both gate tracks and its plate clear of the return.
     # A route's Via2 array dropped onto the stack would land among the stack's own Via2 cuts, so the
     # gate track ends beside the stack and reaches it by a short stub.
-    plate_pin = drawn["couple"].pins_of("top")[0].box
+    couple = drawn["couple_left"]
+    plate_pin = couple.pins_of(top_port[0])[0].box
     clear = GATE_WIDTH / 2 + space
     below = _grid_down(gates[0] - clear - plate_pin[3], pitch)
     couple_y = below if below >= return_top else _grid_up(max(return_top, gates[-1] + clear - plate_pin[1]), pitch)
@@ -328,17 +357,29 @@ def gain_stage(size=None):
     reach = _grid_down(rs_offset + head[2] - side_stub / 2 - centre, pitch)
     left, middle, right = (round(pair_x + centre + step * reach, 4) for step in (-1, 0, 1))
 
+    # Stand each bleed sink beside its end of the pair, its drain strap under the output's bus, and the
+    # bleed master below the p side's end, clear of the gate track
+    drain = bleed.pins_of("d")[0].box
+    drain_middle = (drain[1] + drain[3]) / 2
+    bleed_y = {side: _grid_down(pair_y + buses[bus] - drain_middle, pitch) for side, bus in (("P", "db"), ("N", "da"))}
     tiles = [
         Tile("XP", pair, pair_x, pair_y, {"da": "outn", "db": "outp", "ga": "g1p", "gb": "g1n",
                                           "sa": "sp", "sb": "sn", "b": "vss"}),
         Tile("XM", mirror, mirror_x, band, {"d_tp": "sp", "d_tn": "sn", "g_tail": "itail", "b": "vss"}),
         Tile("RS", rs, round(pair_x + rs_offset, 4), rs_y, {"plus": "sn", "minus": "sp", "sub": "vss"}),
+        Tile("BLP", parts["bleed"], round(pair_x - bleed.width, 4), bleed_y["P"],
+             {"d": "outp", "g": "ibleed", "s": "vss", "b": "vss"}),
+        Tile("BLN", parts["bleed"], round(pair_x + pair_drawn.width, 4), bleed_y["N"],
+             {"d": "outn", "g": "ibleed", "s": "vss", "b": "vss"}),
+        Tile("BLM", parts["bleed_master"], round(pair_x - master.width, 4),
+             _grid_down(pair_y - master.height, pitch), {"d": "ibleed", "g": "ibleed", "s": "vss", "b": "vss"}),
     ]
-    tiles.append(enclose("MR", "ptap", "vss", [tiles[1]]))
-    tiles.append(enclose("PR", "ptap", "vss", [tiles[0], tiles[2]]))
+    tiles.insert(2, enclose("MR", "ptap", "vss", [tiles[1]]))
+    tiles.append(enclose("PR", "ptap", "vss", [tiles[0], tiles[3]] + tiles[4:7]))
     pair_ring = tiles[-1]
     inner = pair_ring.x
-    pair_top = round(pair_ring.y + pair_drawn.height + SOURCE_GAP + 2 * band, 4)
+    ring_drawn = pair_ring.primitive.draw(scratch)
+    pair_top = round(pair_ring.y + ring_drawn.height, 4)
 
     # Link the return of tail p to its strap just past the mirror's ring
     margin = tech.snap(space / 2)
@@ -347,60 +388,83 @@ def gain_stage(size=None):
     tiles.append(Tile("LS", link, round(2 * band + drawn["mirror"].width, 4), link_y, {"a": "sp"}))
     tail_link = tiles[-1]
 
-    # Put each side's output link under the signal tracks: the neutralisation's bottom plate, else a bare link.
-    # The output's Metal2 drop to it passes under the gate track.
-    link_column = round(inner - 6 * pitch, 4)
-    out_low = signals[0] - GATE_WIDTH / 2 - space
+    # Put each side's output link just outside the pair's ring, under the gate tracks: the
+    # neutralisation's bottom plate, else a bare link. The output drops onto it from its track and
+    # climbs from it to the loads, each by a Metal2 stub across the gate track, because a Via2 array
+    # dropped onto a capacitor's stack would land among the stack's own cuts.
+    high = pair_y + buses["ga"] - GATE_WIDTH / 2 - space
+    link_column = round(inner - 3 * pitch, 4)
     if neutral:
         cap = drawn["neutral"]
-        low_y = _grid_down(out_low - cap.pins_of("top")[0].box[3], pitch)
+        pin = cap.pins_of("bottom")[0].box
         bottom_x, _ = _centre(cap, "bottom")
         low_x = round(link_column - bottom_x, 4)
-        tiles += [Tile("CNP", parts["neutral"], low_x, low_y, {"top": "g1p", "bottom": "outp"}),
-                  Tile("CNN", parts["neutral_mirrored"], mirrored(low_x, cap.width), low_y,
+        tiles += [Tile("CNP", parts["neutral"], low_x, 0.0, {"top": "g1p", "bottom": "outp"}),
+                  Tile("CNN", parts["neutral_mirrored"], mirrored(low_x, cap.width), 0.0,
                        {"top": "g1n", "bottom": "outn"})]
         links = {"outp": ("CNP", "bottom"), "outn": ("CNN", "bottom")}
     else:
         bar = Link(w=0.96, h=1.92)
         width = bar.draw(scratch).width
+        pin = bar.draw(scratch).pins[0].box
         low_x = round(link_column - width / 2, 4)
-        low_y = _grid_down(out_low - bar.draw(scratch).pins[0].box[3], pitch)
-        tiles += [Tile("LP", bar, low_x, low_y, {"a": "outp"}),
-                  Tile("LN", bar, mirrored(low_x, width), low_y, {"a": "outn"})]
+        tiles += [Tile("LP", bar, low_x, 0.0, {"a": "outp"}),
+                  Tile("LN", bar, mirrored(low_x, width), 0.0, {"a": "outn"})]
         links = {"outp": ("LP", "a"), "outn": ("LN", "a")}
-    low_top = _grid_up(max(tile.y + tile.primitive.draw(scratch).height for tile in tiles[-2:]), pitch)
+    low_y = _grid_down(high - pin[3], pitch)
+    for tile in tiles[-2:]:
+        tile.y = low_y
 
-    # Put the gate bias beside the pair's ring over the links, its vb track a free track above the signal tracks
-    _, bias_pad = _centre(bias, "minus")
-    bias_x = round(inner - bias.width, 4)
-    bias_y = max(low_top, _grid_up(signals[-1] + 2 * pitch - bias_pad, pitch))
-    vb_track = line(bias_y + bias_pad)
+    # Put the gate bias over the neutralisation, clear of the output's climb at the link, so that the
+    # coupling can come up to the neutralisation and the gate track stays short
+    bias_x = _grid_down(link_column - TAP_STUB / 2 - space - bias.width, pitch)
+    bias_y = _grid_up(pair_y + buses["db"] + ROUTE_WIDTH / 2 + space, pitch)
     tiles += [Tile("BP", parts["bias"], bias_x, bias_y, {"plus": "vb", "minus": "g1p", "sub": "vss"}),
               Tile("BN", parts["bias"], mirrored(bias_x, bias.width), bias_y, {"plus": "g1n", "minus": "vb", "sub": "vss"})]
 
-    # Flank the pair with the coupling, its top plate facing the pair
-    couple = drawn["couple"]
+    # Flank the pair with the coupling, its gate-side plate facing the pair
     couple_x = round(min(bias_x, low_x) - couple.width, 4)
-    tiles += [Tile("CP", parts["couple_mirrored"], couple_x, couple_y, {"top": "g1p", "bottom": "inp"}),
-              Tile("CN", parts["couple"], mirrored(couple_x, couple.width), couple_y, {"top": "g1n", "bottom": "inn"})]
+    nets = {top_port[0]: "g1p", top_port[1]: "inp"}
+    tiles += [Tile("CP", parts["couple_left"], couple_x, couple_y, nets),
+              Tile("CN", parts["couple_right"], mirrored(couple_x, couple.width), couple_y,
+                   {port: net.replace("p", "n") for port, net in nets.items()})]
 
-    # Ring the main loads over the pair, their two output pads either side of its axis
-    loads = drawn["loads"]
-    pads = {port: _centre(loads, port)[0] for port in ("a1", "b2")}
-    loads_x = _grid_near(axis - (pads["a1"] + pads["b2"]) / 2, pitch)
-    tiles.append(Tile("XR", parts["loads"], loads_x, round(pair_top + band, 4),
-                      {"a1": "outp", "a2": "vdd", "b1": "vdd", "b2": "outn", "sub": "vss"}))
-    tiles.append(enclose("LR", "ptap", "vss", [tiles[-1]]))
-    load_ring = tiles[-1]
-    load_top = round(load_ring.y + load_ring.primitive.draw(scratch).height, 4)
-    upper_track = line(pair_top) + 1
+    # Stand the main load and the branches on the pair's ring over each end, the main load outermost
+    load, branch = drawn["load"], drawn["branch"]
+    load_tiles = {"P": [], "N": []}
+    x = inner
+    for name, part, width in [("RLP", "load", load.width)] + [(f"RBP{k}", "branch", branch.width)
+                                                              for k in range(1, branches + 1)]:
+        number = name[3:]
+        nets = {"plus": "outp", "minus": "vdd" if part == "load" else f"bP{number}", "sub": "vss"}
+        load_tiles["P"].append(Tile(name, parts[part], x, pair_top, nets))
+        twin = name.replace("P", "N", 1) if part == "load" else f"RBN{number}"
+        load_tiles["N"].append(Tile(twin, parts[part], mirrored(x, width), pair_top,
+                                    {"plus": "outn", "minus": "vdd" if part == "load" else f"bN{number}",
+                                     "sub": "vss"}))
+        x = round(x + width, 4)
+    tiles += load_tiles["P"] + load_tiles["N"]
+    loads_right = x
+    upper_track = line(pair_top + _centre(load, "plus")[1])
 
-    # Run vdd a pitch above the loads' ring and the coupling plates, and stand the switches on it
-    rail_track = math.ceil(round((max(couple_y + couple.height, load_top) + 2 * pitch) / pitch, 6))
+    # Put the switches in one n-well ring over the middle of the pair, P1 P2 P3 N3 N2 N1
     switch = drawn["switch"]
     count = 2 * branches
     switch_x = _grid_near(axis - count * switch.width / 2, pitch)
-    switch_y = max(_grid_up(load_top + well_band, pitch), (rail_track + 1) * pitch)
+    if switch_x - well_band < loads_right + pitch:
+        raise ValueError("gain_stage: the switches do not fit between the two sides' loads")
+    switch_y = round(pair_top + pitch + well_band, 4)
+
+    # Run vdd on Metal4 over every coupling plate and over the switches' drain tracks. Where a tall
+    # coupling puts the rail over every other tile, stand the switches over the rail instead, so
+    # that the cell reaches it.
+    couple_rail = math.ceil(round((couple_y + couple.height + 2 * pitch) / pitch, 6))
+    drain_track = math.ceil(round((switch_y + switch.height) / pitch, 6))
+    rail_track = max(couple_rail, drain_track + branches + 1)
+    top = max(tile.y + tile.primitive.draw(scratch).height for tile in tiles)
+    if rail_track * pitch + 2 * pitch > top:
+        switch_y = _grid_up(rail_track * pitch + RAIL_WIDTH / 2 + space + well_band, pitch)
+        rail_track = couple_rail
     order = [("P", number) for number in range(1, branches + 1)]
     order += [("N", number) for number in range(branches, 0, -1)]
     switches = []
@@ -410,16 +474,6 @@ def gain_stage(size=None):
     tiles += switches
     tiles.append(enclose("NR", "ntap", "vdd", switches))
     well = tiles[-1]
-
-    # Stand the branches on the pair's ring either side of the loads and switches, P left and N right
-    branch = drawn["branch"]
-    clear = max(axis - load_ring.x, load_ring.x + load_ring.primitive.draw(scratch).width - axis, axis - well.x)
-    for number in range(1, branches + 1):
-        x = round(_grid_down(axis - clear - pitch, pitch) - (branches - number + 1) * (branch.width + pitch) + pitch, 4)
-        tiles.append(Tile(f"RBP{number}", parts["branch"], x, pair_top,
-                          {"plus": "outp", "minus": f"bP{number}", "sub": "vss"}))
-        tiles.append(Tile(f"RBN{number}", parts["branch"], mirrored(x, branch.width), pair_top,
-                          {"plus": "outn", "minus": f"bN{number}", "sub": "vss"}))
 
     # Move everything right where the coupling reaches past the origin
     shift = _grid_up(max(0.0, -min(tile.x for tile in tiles)), pitch)
@@ -454,27 +508,47 @@ def gain_stage(size=None):
         Route("sn", [("XP", "sb", line(middle)), ("RS", "plus", line(middle))], sb_track, width=sb_width,
               stub=middle_stub, cuts=middle_cuts),
         Route("vss", [("PR", "tie", line(pair_x + pitch)), ("MR", "tie", line(pair_x + pitch))], link_track),
-        Route("vss", [("PR", "tie", line(axis)), ("LR", "tie", line(axis))], upper_track),
     ]
 
+    # Feed the bleed master's diode and both sinks' gates on a track between the two gate tracks
+    master_x = columns["BLM"]
+    bleed_track = (track["ga"] + track["gb"]) // 2
+    routes.append(Route("ibleed", [("BLM", "g"), ("BLM", "d", line(master_x) + 2),
+                                   ("BLP", "g"), ("BLN", "g")], bleed_track))
+
+    # Tie each source to the ring on the free track nearest its strap. A Via1 fits on the ring's top
+    # and bottom sides only, and on the master's narrow strap on one column, which its drain takes
+    # too, so the master's track lies below its strap to keep the two stubs apart.
+    busy = {"P": {bleed_track, track["ga"], track["db"]}, "N": {bleed_track, track["gb"], track["da"]}}
+    for name, side in (("BLP", "P"), ("BLN", "N"), ("BLM", "P")):
+        tile = next(tile for tile in tiles if tile.name == name)
+        source = tile.primitive.draw(scratch).pins_of("s")[0].box
+        middle = line(tile.y + (source[1] + source[3]) / 2)
+        candidates = [middle - 1] if name == "BLM" else [middle, middle - 1, middle + 1, middle - 2, middle + 2]
+        chosen = next(number for number in candidates if number not in busy[side])
+        column = line(tile.x) + 2
+        routes.append(Route("vss", [(name, "s", column), ("PR", "tie", column)], chosen))
+
     # Tap each gate and output bus at its own end of the pair, g1p and outp left and g1n and outn right
-    near = {"P": line(inner + band + TAP_STUB / 2), "N": line(outer - band - TAP_STUB / 2)}
-    sides = {"P": ("g1p", "ga", "outp", "db", "CP", "BP"), "N": ("g1n", "gb", "outn", "da", "CN", "BN")}
-    for side, (gate, gate_bus, out, out_bus, plate, bias_tile) in sides.items():
+    near = {"P": line(pair_x + TAP_STUB / 2), "N": line(pair_x + pair_drawn.width - TAP_STUB / 2)}
+    sides = {"P": ("g1p", "ga", "outp", "db", "CP", "BP", "BLP"), "N": ("g1n", "gb", "outn", "da", "CN", "BN", "BLN")}
+    for side, (gate, gate_bus, out, out_bus, plate_tile, bias_tile, sink) in sides.items():
         tap = (near[side], TAP_STUB, TAP_CUTS)
-        pins = [("XP", gate_bus, *tap), (plate, "top", None, 0.96, 2), (bias_tile, "minus" if side == "P" else "plus")]
+        pins = [("XP", gate_bus, *tap), (plate_tile, top_port[0], None, *plate_tap),
+                (bias_tile, "minus" if side == "P" else "plus")]
         if neutral:
             pins.append((f"CN{side}", "top"))
         routes.append(Route(gate, pins, track[gate_bus], width=GATE_WIDTH))
 
-        # Drop each output onto its link beside the pair, and take it up to the loads and branches
+        # Run each output over its sink onto its link, and climb from there to the loads
         link_pin = links[out]
         column = line(link_column if side == "P" else 2 * axis - link_column)
-        routes.append(Route(out, [("XP", out_bus, *tap), (*link_pin, column, TAP_STUB, TAP_CUTS)], track[out_bus]))
-        pins = [(*link_pin, column, TAP_STUB, 2 * TAP_CUTS), ("XR", "a1" if side == "P" else "b2", None, 1.92, 4)]
-        pins += [(f"RB{side}{number}", "plus") for number in range(1, branches + 1)]
+        routes.append(Route(out, [("XP", out_bus, *tap), (sink, "d", None, BLEED_STUB, BLEED_CUTS),
+                                  (*link_pin, column, TAP_STUB, TAP_CUTS)], track[out_bus]))
+        pins = [(*link_pin, column, TAP_STUB, 2 * TAP_CUTS)]
+        pins += [(tile.name, "plus", None, 1.92 if tile.name.startswith("RL") else None, 4 if tile.name.startswith("RL") else 1)
+                 for tile in load_tiles[side]]
         routes.append(Route(out, pins, upper_track, width=LOAD_WIDTH))
-    routes.append(Route("vb", [("BP", "plus"), ("BN", "minus")], vb_track))
 
     # Join the switch gates, nested from the outside in, and each switch to its branch above them.
     # The gate tracks stay above the sources' track, which a short switch brings close.
@@ -490,21 +564,29 @@ def gain_stage(size=None):
             routes.append(Route(f"b{side}{number}", [(f"SW{side}{number}", "d"), (f"RB{side}{number}", "minus")],
                                 drain_track + number - 1))
 
-    # Gather the switch sources on a track of their own into the n-well ring. Rail taps at their
-    # columns would crowd the wide taps of the main loads, which lie under the switches.
+    # Gather the switch sources on a track of their own into the n-well ring
+    well_drawn = well.primitive.draw(scratch)
     routes.append(Route("vdd", [(f"SW{side}{number}", "s") for side, number in order]
                         + [("NR", "tie", line(columns["NR"] + well_band))], source_track))
 
-    # Run vss under the mirror's ring, and vdd above the loads' ring
+    # Run vb high over the middle, far from the outputs, on the highest track under the bias resistors'
+    # tops that the switches and the rail leave free. The bias ends reach it through the resistors.
+    bias_top = bias_y + bias.height
+    busy = set(range(source_track, drain_track + branches)) | {rail_track - 1, rail_track, rail_track + 1}
+    vb_track = next(number for number in range(math.floor(round(bias_top / pitch, 6)) - 1, 0, -1)
+                    if number not in busy)
+    routes.append(Route("vb", [("BP", "plus"), ("BN", "minus")], vb_track))
+
+    # Run vss under the mirror's ring, and vdd on its track
     ring = next(tile for tile in tiles if tile.name == "MR")
     rail_columns = [line(ring.x + 2.4 + step * 19.2) for step in range(int((mirror.width - 2.4) // 19.2) + 1)]
-    well_right = columns["NR"] + well.primitive.draw(scratch).width - well_band
+    well_right = columns["NR"] + well_drawn.width - well_band
     rails = [
         Rail("vss", [("MR", "tie", c, 1.92, 4) for c in rail_columns], 1),
-        Rail("vdd", [("NR", "tie", line(well_right)), ("XR", "a2", None, 1.92, 4), ("XR", "b1", None, 1.92, 4)],
+        Rail("vdd", [("NR", "tie", line(well_right)), ("RLP", "minus", None, 1.92, 4), ("RLN", "minus", None, 1.92, 4)],
              rail_track),
     ]
-    ports = ["inp", "inn", "outp", "outn", "g1p", "g1n", "vb", "itail", "s1", "s2", "s3", "vdd", "vss"]
+    ports = ["inp", "inn", "outp", "outn", "g1p", "g1n", "vb", "itail", "ibleed", "s1", "s2", "s3", "vdd", "vss"]
     return Placement("gain_stage", ports, tiles, routes, rails=rails)
 
 
@@ -527,10 +609,10 @@ def signal_paths(size):
     if size["stages"][0]["neutralise"]:
         links = {"outp": "CNP.bottom", "outn": "CNN.bottom"}
     return {
-        "gate_g1p": [("g1p", "CP.top", "XP.ga")],
-        "gate_g1n": [("g1n", "CN.top", "XP.gb")],
-        "load_outp": [("outp", "XR.a1", links["outp"]), ("outp", links["outp"], "XP.db")],
-        "load_outn": [("outn", "XR.b2", links["outn"]), ("outn", links["outn"], "XP.da")],
+        "gate_g1p": [("g1p", "CP.", "XP.ga")],
+        "gate_g1n": [("g1n", "CN.", "XP.gb")],
+        "load_outp": [("outp", "RLP.plus", links["outp"]), ("outp", links["outp"], "XP.db")],
+        "load_outn": [("outn", "RLN.plus", links["outn"]), ("outn", links["outn"], "XP.da")],
         "tail_sp": [("sp", "XM.d_tp", "LS.a"), ("sp", "LS.a", "RS.minus")],
         "tail_sn": [("sn", "XM.d_tn", "RS.plus")],
     }
@@ -581,7 +663,7 @@ def stage_figures(routes, size=None):
             limit = GATE_ROUTE_LIMIT if name.startswith("gate") and corner == "high" else None
             figures.append({"figure": name + ("" if corner == "high" else "_typical"), "value": round(total, 4),
                             "unit": "ohm", "limit": limit,
-                            "about": " to ".join([legs[0][1]] + [end for _, _, end in legs])})
+                            "about": " to ".join([legs[0][1].rstrip(".")] + [end for _, _, end in legs])})
 
     # List the largest pair of every signal route
     for route in routes["routes"]:
