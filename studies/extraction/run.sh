@@ -8,7 +8,7 @@ mkdir -p "$LOGS"
 
 # One signoff run at a time. signoff sim exits non-zero when a row misses,
 # and the rows are read from the logs below, so carry on.
-for corner in tt ss_hot ff_cold ss_bcs_hot; do
+for corner in tt ss_hot ff_cold ss_bcs_hot ss_cold; do
 	echo "$corner: schematic"
 	signoff sim signoff/vga.toml stage --corner "$corner" --schematic >"$LOGS/schematic_$corner.log" || echo "  a row missed"
 	echo "$corner: extracted, c"
@@ -21,7 +21,7 @@ done
 
 # collected numbers
 {
-	for corner in tt ss_hot ff_cold ss_bcs_hot; do
+	for corner in tt ss_hot ff_cold ss_bcs_hot ss_cold; do
 		for run in schematic c rc; do
 			grep -h -E "^row stage_" "$LOGS/${run}_$corner.log" | sed "s/^/$corner $run: /"
 		done
