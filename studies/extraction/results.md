@@ -2,26 +2,44 @@
 
 The stage bench (`designs/vga/benches/stage.sp`) drives `gain_stage` into a
 second `gain_stage` and measures the gain at 200 MHz and the -3 dB frequency at
-code 15 and load code 0. It runs on the schematic, on Magic's capacitance-only
-extraction ("c", `c.toml` in this folder) and on its extraction with
-resistance ("rc", on which `signoff/vga.toml` signs the stage off). The gap
-between the schematic and the extracted rows is the cost of the layout's
-wiring.
+codes 15 and 0 and every load code. It feeds the tail and bleed masters at
+their pins with the currents that give the tails and bleeds their design
+currents. It runs on the schematic, on Magic's capacitance-only extraction
+("c", `c.toml` in this folder) and on its extraction with resistance ("rc", on
+which `signoff/vga.toml` signs the stage off). The gap between the schematic
+and the extracted rows is the cost of the layout's wiring.
 
 ## Running the study
 
 Run `make` first, so that `build/` holds the cells. Then run `./run.sh` in this
-folder. It runs the three stage benches at tt, ss_hot, ff_cold and ss_bcs_hot
-one after the other, copies the "c" and "rc" netlists of the stage at tt to
-`logs/`, and prints the rows, the wiring capacitance of each signal net, and
-the resistance of the gate, load and source paths in the "rc" netlist beside
-the tiler's figure (`routes.py`). With `--parts`, `wiring.py` also extracts the
-stage's pair alone in its ptap ring and `cap_couple` alone, so that you can
-see what the primitives carry before any route is drawn. The logs and the
-netlists stay in `logs/` (ignored by git).
+folder. It runs the three stage benches at tt, ss_hot, ff_cold, ss_bcs_hot and
+ss_cold one after the other, copies the "c" and "rc" netlists of the stage at
+tt to `logs/`, and prints the rows, the wiring capacitance of each signal net,
+and the resistance of the gate, load and source paths in the "rc" netlist
+beside the tiler's figure (`routes.py`). With `--parts`, `wiring.py` also
+extracts the stage's pair alone in its ptap ring and `cap_couple` alone, so
+that you can see what the primitives carry before any route is drawn. The logs
+and the netlists stay in `logs/` (ignored by git).
 
 The wiring capacitance of a net is the sum of every capacitor of the "c"
-netlist on that net, each capacitor counted on both of its nets.
+netlist on that net, each capacitor counted on both of its nets
+(`doltile.extracted.capacitance`).
+
+To measure one layout of the stage, run `PYTHONPATH=. .venv/bin/python
+studies/extraction/changes.py NAME` from the repository's root. It builds the
+stage as drawn (or a variant given by `--variant`, or a `gain_stage` from
+another build folder given by `--built`), extracts it with capacitance only for
+the wiring of each net, runs the stage bench at tt on its extraction with
+resistance, and prints one row of the table below. With `--bleeds ideal` the
+bench draws the bleed current by ideal sources at the outputs, for a stage that
+has no bleed sinks.
+
+To run three extracted stages in cascade, run `PYTHONPATH=. .venv/bin/python
+studies/extraction/chain3.py --corner ss_hot`. It drives the first stage from
+ideal sources, puts 100 fF on each output pin of the third, feeds the masters
+as the stage bench does, and prints the gain and the -3 dB frequency at codes
+15 and 0 with load code 0 (every branch off) and load code 3. `--layout`,
+`--schematic` and `--bleeds ideal` take another build of the stage.
 
 To compare bus stacks of the pair, run `PYTHONPATH=. .venv/bin/python
 studies/extraction/stacks.py` from the repository's root. It draws the stage's
@@ -29,7 +47,97 @@ pair with each candidate stack, extracts each alone in its ptap ring, and
 prints the wiring of the four signal nets with the couplings between them.
 Name candidates on the command line to run only those.
 
-## Results
+## Redrawn stage
+
+The stage was redrawn around its output node, with its bleed sinks drawn in
+the cell (see Gain stage in the README). Each layout below was measured with
+`changes.py` at tt, all at the sizing point of the search's record. The first
+layout is the one signed off before the redraw, built from its own checkout
+and measured with ideal bleeds. "Redrawn, no sinks" is the redrawn cell with
+the bleed sinks, their master and their routes taken out by `changes.py`,
+measured with ideal bleeds, so that the first two rows differ by the floorplan
+alone and the next by the sinks alone. The node is the capacitance that the
+stage bench's first output sees from wiring: outp of the driving stage, and
+inp and g1p of the next stage, less twice the coupling's own capacitance from
+inp to g1p outside the MIM. The bandwidth columns are at load code 0, where
+every branch is off.
+
+| Layout | inp (fF) | g1p (fF) | outp (fF) | node (fF) | gain (dB) | -3 dB, code 15 (GHz) | -3 dB, code 0 (GHz) | pair Vds, code 0 (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| first layout | 15.97 | 25.75 | 18.46 | 51.25 | 8.03 | 3.553 | 3.387 | 0.478 |
+| redrawn, no sinks | 15.57 | 26.01 | 14.53 | 47.24 | 8.08 | 3.605 | 3.442 | 0.474 |
+| redrawn, with sinks (drawn) | 15.57 | 27.81 | 15.99 | 50.50 | 8.07 | 3.463 | 3.479 | 0.482 |
+| drawn, bottom plate to the pair | 10.55 | 32.69 | 15.99 | 50.43 | 8.02 | 3.476 | 3.492 | 0.482 |
+
+The redraw moved the loads from one matched array over the pair's middle to one
+main load and three branches over each end of the pair, took the vb track from
+just above the pair to the top of the cell, put the gate bias over the
+neutralisation so that the coupling comes 5.76 um nearer, and tapped the
+coupling's stack with four cuts. Together these took 3.9 fF off outp and
+4.0 fF off the node, for 1.5 % more bandwidth at code 15. The node's parts
+alone carry about 33.7 fF (the pair alone 9.17 fF on outp and 10.45 fF on
+g1p, the coupling alone 13.57 and 9.47 fF on its two plates, less 9.0 fF
+between them), so the routes of the first layout added 17.6 fF and those of
+the redrawn cell 13.6 fF without the sinks, against the budget of 8 fF. The
+budget is not met. Most of what remains is the pair's own drain and gate
+buses, seen in the stage with the gate track, the neutralisation's stack and
+the coupling's pin.
+
+The bleed sinks add 1.5 fF of wiring on outp and 1.8 fF on g1p (the bleed
+track between the gate buses couples 2.1 fF to g1p and 1.1 fF to g1n), and
+2.7 fF of device capacitance on each output at code 15, where they are off
+(Cgd overlap 1.81 fF and drain junction 0.88 fF, from the kit's model at the
+operating point). That costs 3.9 % of bandwidth at code 15. At code 0, where
+each sink carries 0.64 mA, its output conductance lowers the stage's output
+resistance, which gives 1.1 % more bandwidth and 0.50 dB less gain a stage
+than ideal bleeds (3.86 against 4.36 dB at code 0). The sinks were first drawn
+at 0.4 V of overdrive with seven cuts on their drain, which cost 5 % at code 15
+(3.387 GHz), and were redrawn at 0.5 V with three cuts.
+
+Turning each coupling so that its bottom plate faces the pair (row four) puts
+the lighter top plate on the input pin. The node stays within 0.1 fF, the
+bandwidth rises by 0.4 % and the gain falls by 0.05 dB, because the heavier
+plate now hangs on the gate and divides the signal. Its bottom plate runs up
+to its stack, so the gate track takes it with two cuts only, and the gate route
+is then 21.6 ohm against the limit of 20 ohm. The stage keeps its top plate
+towards the pair.
+
+The pair was not redrawn as a cross-quad. With four units a device and a dummy
+at each row end, two rows of a cross-quad hold six slots each against ten in
+one row, so each bus would be 0.6 of today's length, not half. Even if the
+pair's whole wiring shrank in that ratio, the node would lose about 7.8 fF,
+about 6 % of the 133 fF that the bandwidth test of `tests/test_stage_bench.py`
+counts on it at tt, while the upper row's sources would have to be
+brought down to Rs within the 12 ohm of degeneration. The finger width that
+sets the row's length is a variable of the re-sizing, which will weigh it with
+the drawn wiring in its chain.
+
+### Three stages in cascade
+
+`chain3.py` at ss_hot on the "rc" extraction, with 100 fF on each output pin:
+
+| Layout | Load code | Gain, code 15 (dB) | -3 dB, code 15 (GHz) | Gain, code 0 (dB) | -3 dB, code 0 (GHz) |
+| --- | --- | --- | --- | --- | --- |
+| first layout, ideal bleeds | 0 | 20.47 | 1.715 | 10.63 | 1.604 |
+| first layout, ideal bleeds | 3 | 18.69 | 1.922 | 8.43 | 1.817 |
+| redrawn, no sinks, ideal bleeds | 0 | 20.72 | 1.727 | 10.98 | 1.613 |
+| redrawn, no sinks, ideal bleeds | 3 | 19.07 | 1.937 | 8.90 | 1.831 |
+| redrawn, with sinks | 0 | 20.68 | 1.666 | 9.18 | 1.658 |
+| redrawn, with sinks | 3 | 19.03 | 1.867 | 7.31 | 1.862 |
+
+At ss_cold the redrawn chain with its sinks gives 1.618 and 1.600 GHz (codes
+15 and 0) at load code 0, and 1.836 and 1.823 GHz at load code 3.
+
+The redrawn stage with its sinks costs 2.9 % at code 15 against the first
+layout with ideal bleeds, and gains 3.4 % at code 0, so its least bandwidth
+over the two codes is 1.658 GHz against 1.604 GHz. Every figure stays below
+the specification's 2 GHz, and the redraw alone cannot close the gap. The
+negative-capacitance cells and the re-sizing with the drawn wiring are the
+next steps. The drawn sinks also widen the chain's range from 9.8 to 11.5 dB
+at load code 0, because their output conductance lowers the gain at code 0.
+
+## First layout
+
 
 Three layouts were measured at the same sizing point (the record in
 `designs/vga/sizing_search.json`), all at tt. The first floorplan placed the
