@@ -311,4 +311,84 @@ and chose the load code by gain at the pins (findings 17 to 21).
      - The front at ff_wcs_cold in the sizing document and its row of the
        chain table.
 
+Review of the bandwidth after extraction
+----------------------------------------
+
+A chain of three rc-extracted ``gain_stage`` cells of the first layout gave
+1.66 and 1.59 GHz (codes 15 and 0) at ss_hot with every load branch off,
+against 2.45 GHz on the schematic. The plan answered with a wiring budget for
+the interstage node, a redrawn stage with its bleed sinks, the signal path laid
+out whole, and a sizing search with the drawn wiring in its chain. One reviewer
+read that change against the whole plan, with hand calculations and a pole
+model fitted to the extracted chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The node budget was set below what the coupling and the pair carry
+       alone. The parts extracted alone put 32.8 fF on each interstage node
+       (bottom plate 9.0, top plate through the coupling 4.6, drain buses 9.5,
+       next gate buses 9.7) against a budget of 25 fF, and ss_hot with load
+       code 3 then gives about 2.07 GHz at code 15 and 1.98 GHz at code 0.
+     - high
+     - The node is budgeted from its parts (about 33 fF) with at most 8 fF of
+       routes on top, and the 2.4 GHz target rests on the re-sizing with the
+       drawn node in its chain, not on the budget.
+     - The wiring per net of each layout change in the extraction study
+       (``studies/extraction/changes.py``), and the chain of three extracted
+       stages (``studies/extraction/chain3.py``). The re-sizing and the path
+       bench belong to later parts.
+   * - 23
+     - Ideal bleeds leave the bleed drains out of every bandwidth figure. As a
+       mirror output at the tail mirror's unit size (16 um, L 0.5 um) the
+       bleed adds about 12 fF to each output, which takes a 25 fF node from
+       2.06 to about 1.89 GHz at ss_hot, code 0.
+     - high
+     - Each stage draws its two bleed sinks beside its outputs, at L 0.13 um
+       and 0.5 V of overdrive at ss and 125 °C, as mirror outputs of a bleed
+       master at the pin ibleed, so that the stage's extraction carries their
+       drains.
+     - The stage bench on the extracted ``gain_stage`` at every corner of
+       ``signoff/vga.toml``, whose bleed master is fed at the pin (rows
+       stage_bandwidth and stage_pair_headroom), and the extraction study's
+       rows with and without the sinks.
+   * - 24
+     - The load pick guards bandwidth at the limit, and at code 15 only. The
+       pick accepts 3 dB of droop at 2 GHz at code 15, which is the limit
+       itself, while code 0 has 4 to 6 % less bandwidth.
+     - medium
+     - The droop guard is at most 2.5 dB at 2 GHz at codes 15 and 0, in the
+       load step and the trim step alike.
+     - The calibration's unit tests with a case just past the guard at code 0,
+       and the path_bandwidth and bandwidth rows. Both belong to the path and
+       calibration parts and are not built yet.
+   * - 25
+     - The corner of least bandwidth was in neither the corners nor the
+       front. The sizing's chain gives 2.114 GHz at ss_cold, the least of
+       seven, and a path that just meets 2 GHz at ss_hot would give about
+       1.94 GHz there, unseen by CI.
+     - medium
+     - ss_cold is a corner of ``signoff/vga.toml`` and of the search's front.
+       ff with wcs passives at -40 °C stays a crossing and becomes a corner if
+       the path misses a row there.
+     - ``signoff run`` at five corners, in which the stage bench runs at
+       ss_cold. The search's front at ss_cold belongs to the re-sizing.
+   * - 26
+     - A capacitor across Rs buys about 3 % of bandwidth. At ss_hot gm·Rs is
+       about 0.033, so the zero and its pole lie 3 % apart, and a zero at
+       1 GHz needs 18 pF a stage.
+     - medium
+     - The lever is dropped. The next levers are negative-capacitance cells
+       on the interstage nodes or DC coupling between the stages, chosen by a
+       study on the extracted chain and reviewed first.
+     - None needed. The study of the remaining levers belongs to the part
+       that adds the negative-capacitance cells.
+
 No requirement was eased by these reviews.

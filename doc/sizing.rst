@@ -175,11 +175,21 @@ Tail sources and replicas
 The tail sources are sized from the kit's gm/ID tables (``data/gmid``, written
 by ``make gmid-tables``) for 0.09 V of overdrive (VGS less Vth) at ss and
 125 °C, where it is largest, at L 0.5 um and at the top trim's current. The
-stage bench shows that the tail mirror's output at 0.175 V carries 0.86 to
+stage bench shows that the tail mirror's output at 0.175 V carries 0.81 to
 0.88 of sixteen times its diode-connected master, whose drain sits near 0.35 V.
 The bias must therefore hold the master's drain at the tail voltage, or feed
 it that much more current, and this stands in ``signoff/pending`` with the
 bias.
+
+The bleed sinks are sized from the same tables at L 0.13 um and 0.5 V of
+overdrive at ss and 125 °C, on the largest bleed: the code-15 tail at the top
+trim less the code-0 tail, 0.70 mA. That gives 148 uA/um, so each sink is 8
+fingers of 0.59 um (4.72 um) and its master one such finger. The short L and
+the high overdrive keep the sink's drain small, because it loads the output at
+every code. At code 0 and trim 1.0 the sink's saturation voltage is 0.375 V at
+ss_hot against 0.617 V on the output, and 0.326 V against 0.623 V at ss_cold
+(schematic). A sink drawn at 0.4 V of overdrive was 6.92 um wide and cost 2 %
+more bandwidth on the extracted stage (Stage extraction, Redrawn stage).
 
 One replica serves every stage at the same current density, and a stage at
 another density gets its own. Each replica is one finger of a pair of at least
@@ -193,10 +203,15 @@ Extraction
 The stage bench (``designs/vga/benches/stage.sp``, written by ``python -m
 designs.vga.bench``) drives ``gain_stage`` from ideal sources into a second
 ``gain_stage``, whose coupling and gate are the load that stage 1 sees in the
-chain, with ideal bleeds on both. It reports the gain at 200 MHz, the -3 dB
-frequency, the supply current, the pair's Vds and the tail voltage at the
-code-15 and code-0 currents at every load code. The table below gives code 15
-at load code 0, where every branch is off, from ``studies/extraction/run.sh``.
+chain. Each stage draws its own bleed sinks, mirror outputs of a master at the
+pin ibleed. The bench first measures how much of its nominal share each mirror
+gives (the tails against sixteen times their master, the bleeds against eight
+times theirs), then feeds the masters with the currents that give the tails and
+bleeds their design currents, which is what the bias must deliver. It reports
+the gain at 200 MHz, the -3 dB frequency, the supply current, the pair's Vds and
+the tail voltage at the code-15 and code-0 currents at every load code, all at
+trim 1.0. The table below gives code 15 at load code 0, where every branch is
+off, from ``studies/extraction/run.sh`` on the redrawn stage.
 
 .. list-table::
    :header-rows: 1
@@ -210,47 +225,71 @@ at load code 0, where every branch is off, from ``studies/extraction/run.sh``.
      - -3 dB, "rc" (GHz)
      - Pair Vds at code 0, "c" / "rc" (V)
    * - tt
-     - 7.41
-     - 7.26
-     - 7.58
-     - 6.03
-     - 3.72
-     - 3.49
-     - 0.557 / 0.503
+     - 8.06
+     - 7.90
+     - 8.07
+     - 5.84
+     - 3.69
+     - 3.46
+     - 0.529 / 0.482
    * - ss_hot
-     - 6.66
-     - 6.52
-     - 6.70
-     - 5.86
-     - 3.57
-     - 3.40
-     - 0.395 / 0.340
+     - 7.14
+     - 6.98
+     - 6.89
+     - 5.65
+     - 3.53
+     - 3.41
+     - 0.359 / 0.312
    * - ff_cold
-     - 7.53
-     - 7.38
-     - 7.77
-     - 6.20
+     - 8.11
+     - 7.94
+     - 8.20
+     - 6.07
      - 3.89
-     - 3.61
-     - 0.710 / 0.655
+     - 3.60
+     - 0.690 / 0.643
    * - ss_bcs_hot
-     - 5.48
-     - 5.31
-     - 5.66
-     - 6.72
-     - 4.08
-     - 3.82
-     - 0.461 / 0.406
+     - 6.00
+     - 5.81
+     - 6.00
+     - 6.49
+     - 4.04
+     - 3.80
+     - 0.436 / 0.388
+   * - ss_cold
+     - 8.99
+     - 8.85
+     - 8.82
+     - 5.43
+     - 3.47
+     - 3.30
+     - 0.376 / 0.329
 
-The extraction with resistance gives 0.2 to 0.4 dB more gain, 5 to 7 % less
-bandwidth and about 55 mV less pair Vds than the capacitance-only one, because
-the wiring of the loads adds to RL and drops its current. The p-well of the
-"rc" netlist is 3 kohm/sq (the kit's Magic extraction technology gives
-3000000 milliohms per square), and with the ptap rings drawn round the pair and the mirror,
-every pair device's body is 5.2 to 11.9 ohm from the vss port in the "rc"
-netlist of ``gain_stage``. The substrate therefore does nothing measurable
-here. An earlier note read the p-well as 3 Mohm/sq, which was a factor of 1000
-too high.
+The extraction with resistance gives 5 to 6 % less bandwidth and about 48 mV
+less pair Vds than the capacitance-only one, because the wiring of the loads
+adds to RL and drops its current. The p-well of the "rc" netlist is
+3 kohm/sq (the kit's Magic extraction technology gives 3000000 milliohms per
+square), and with the ptap rings drawn round the pair and the mirror, every
+pair device's body is 5.2 to 11.9 ohm from the vss port in the "rc" netlist of
+the first layout. The substrate therefore does nothing measurable here. An
+earlier note read the p-well as 3 Mohm/sq, which was a factor of 1000 too
+high.
+
+At trim 1.0 with every branch off, the pair keeps less than 0.42 V at code 0 at
+ss_hot, ss_bcs_hot and ss_cold. That is not the calibrated state: at ss_hot the
+chain of this sizing picks load code 3 and trim 0.9, where it keeps at least
+0.46 V. The row stage_pair_headroom stays in ``signoff/pending`` until the path
+bench judges the pair's Vds in the state that the calibration picks.
+
+The mirrors give less than their nominal share: the tails 0.81 (ss_cold) to
+0.88 of sixteen times their master, because the master's diode drain sits near
+0.35 V and the tails at 0.175 V, and the bleeds 0.86 to 0.96 of eight times
+theirs, for the same reason at L 0.13 um. The bias must hold each master's
+drain at its outputs' voltage or feed it that much more (``signoff/pending``,
+the bias row). At code 0 the drawn bleed sinks lower each stage's gain by
+about 0.5 dB against ideal bleeds, because their output conductance joins the
+load, so the chain's range grows and the gain law must be measured again with
+the drawn sinks once the gain bench exists.
 
 The tiler's own route resistance is compared once with the R elements of the
 same cell's "rc" netlist, read from the file by ``studies/extraction/routes.py``
@@ -266,37 +305,36 @@ joined):
      - Tiler, typical (ohm)
      - Tiler, high end (ohm)
    * - g1p, g1n
-     - coupling top plate to pair gates
-     - 20.6, 22.1
-     - 10.7, 10.6
-     - 18.6, 18.5
+     - coupling plate to pair gates
+     - 21.6, 23.2
+     - 11.2, 11.2
+     - 16.8, 16.8
    * - outp, outn
      - main load to pair drains
-     - 21.1, 20.1
-     - 12.8, 12.7
-     - 23.1, 23.0
+     - 16.7, 16.4
+     - 12.7, 12.6
+     - 22.9, 22.9
    * - sp, sn
      - Rs head to pair sources
      - 2.36, 2.45
      - 1.09, 1.49
      - 2.32, 3.23
 
-Magic uses the typical values, and its figure is about twice the tiler's
+Magic uses the typical values, and its figure is up to twice the tiler's
 typical one, because the tiler counts only the routes it draws, and not the
 pair's own buses, the finger contacts, the plates or the resistor heads. The
-computed allowance would therefore miss half of the wire resistance.
+computed allowance would therefore miss much of the wire resistance.
 ``gain_stage`` is signed off on "rc", which holds the wire and the p-well
 resistance, and the tiler's figure stays a floor-plan guide. The Rs path of
 the build, Rs with its route at the high end, is 6.82 ohm (sp) and 7.73 ohm
 (sn) against 12 ohm.
 
-On "rc" the stage holds its gain share (5.66 dB at least, against 16 dB over
-three stages) and its tail voltage at all four corners. It misses its
-bandwidth share (3.40 to 3.82 GHz against the 3.93 GHz that three equal poles
-need for 2 GHz), and its pair headroom at ss_hot and ss_bcs_hot with load
-code 0, both listed in ``signoff/pending``. Most of the lost bandwidth is
-capacitance inside the pair and the coupling cells (``studies/extraction``,
-results).
+On "rc" the stage holds its gain share (5.99 dB at least, against a third of
+16 dB) and its tail voltage at all five corners. It misses its bandwidth share
+(3.30 to 3.80 GHz against the 3.93 GHz that three equal poles need for 2 GHz),
+and its pair headroom as above, both listed in ``signoff/pending``. The layout
+changes that were measured, the chain of three extracted stages and the wiring
+of each net are in "Stage extraction" (``studies/extraction/results.md``).
 
 Running the sizing
 ------------------
@@ -319,4 +357,8 @@ Running the sizing
    * - ``python -m designs.vga.bench``
      - writes the stage bench from the sizing
    * - ``studies/extraction/run.sh``
-     - the stage bench on the schematic, "c" and "rc" at the four corners
+     - the stage bench on the schematic, "c" and "rc" at the five corners
+   * - ``studies/extraction/changes.py``
+     - one layout of the stage: its wiring per net and the stage bench at tt
+   * - ``studies/extraction/chain3.py``
+     - three extracted stages in cascade at one corner

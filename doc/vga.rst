@@ -56,7 +56,9 @@ coupling plates.
 Each stage output carries a bleed sink that draws the part of the code-15 tail
 current that the present code does not use. The loads therefore carry the same
 current at every code, and the output common mode does not move when the code
-changes.
+changes. The sinks are drawn in each stage beside its outputs, short and at a
+high overdrive so that their drains stay small, as mirror outputs of a bleed
+master that the bias feeds.
 
 Bias and gain law
 -----------------
@@ -106,6 +108,8 @@ hardest. There the loads are 0.83 of their wcs value, and one stage of the
 first budget gives only 4.76 dB at the 1.2 mA a tail that the supply limit
 allows, or 14.3 dB for three stages. A 2-bit load trim (r1..r0), which the
 calibration sets from gain at the pins, brings the loads back, and the
-crossing is the corner ss_bcs_hot of the project's own configuration. The
-sizing and its results at every corner and crossing are in "Sizing of the
-gain stages".
+crossing is the corner ss_bcs_hot of the project's own configuration. ss
+transistors with wcs passives at -40 °C and 1.08 V (ss_cold) give the least
+bandwidth in the sizing's chain, so that crossing is a corner of the project's
+own configuration too, and every bench runs at five corners. The sizing and its
+results at every corner and crossing are in "Sizing of the gain stages".

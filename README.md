@@ -200,7 +200,7 @@ the kit's full DRC deck, LVS with pins and device sizes, and extraction in
 | `dac_unit` | one DAC unit: sg13_lv_pmos mirror device (2 um, L 1 um, 2 fingers) with its series switch (1 um, L 0.13 um), placeholder sizes, in an ntap ring | out, gm, sw, vdd |
 | `dac_groups` | 15 DAC units in binary groups of 1, 2, 4 and 8 about the row centre, a tied dummy unit at each end, each group's switch gates, the outputs and the mirror gates joined on Metal3 tracks, in an ntap ring | sw0..sw3, out, gm, vdd |
 | `test_row` | `nmos_pair`'s pair, the loads of `rppd_array` and the coupling capacitor of `cap_couple`, joined on Metal3 tracks 11 and 13 (outn, outp) and Metal4 rails (vss on track 1, vdd on track 4), in a ptap ring | inp, inn, outp, outn, sp, sn, cp, vdd, vss |
-| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the trimmed loads, the neutralisation, the input coupling and the gate bias, 222.24 × 34.08 um at the present sizing (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, s1, s2, s3, vdd, vss |
+| `gain_stage` | stage 1 of the amplifier at the sizing point: the pair, its two tails and their master, Rs, the bleed sinks and their master, the trimmed loads, the neutralisation, the input coupling and the gate bias, 222.24 × 32.64 um at the present sizing (see Gain stage) | inp, inn, outp, outn, g1p, g1n, vb, itail, ibleed, s1, s2, s3, vdd, vss |
 
 The resistor values are those of the kit's models at res_typ and 27 C, from
 the runs in `studies/resistors`. The capacitor values are those of the kit's
@@ -307,30 +307,47 @@ wide stub.
 
 The gates and outputs leave the pair only at its ends, each on the track of its
 own bus, so no signal track runs along the pair. The nets g1p and outp leave
-on the left and g1n and outn on the right. The coupling capacitors flank the
-pair's ring, each with its top plate towards the pair, and each gate track runs
-straight from its tap to the top plate's pin. The left coupling and the right
-neutralisation MIM are drawn with `CapArray(..., mirror=True)`, which puts the
-top plate's pin on the right of the array. The gate bias resistors and the
-neutralisation MIMs sit between the pair's ring and the coupling, the bias
-above the signal tracks and the neutralisation below them. The output on da
-cannot rise from its bus on Metal2, because db lies above it, so both outputs
-take the same path. Each drops past its gate track onto the bottom plate pin
-of its neutralisation MIM (or a bare link where the sizing has no
-neutralisation), which also takes a 0.68 um track above the pair to the main
-loads and the three branches of that side.
+on the left and g1n and outn on the right. A bleed sink stands at each end of
+the pair, inside its ring, with its drain strap under the track of that side's
+output, which taps it on the way out. The sinks are mirror outputs of the
+bleed master, one finger of the sink's finger width just under the p side's
+sink, and both sink gates and the master's diode are joined on a track that
+crosses the pair between the two gate buses. Each sink and the master tie
+their sources to the top or bottom side of the ring, the only sides where a
+Via1 fits.
 
-The main loads sit in their ptap ring right above the pair, with their output
-pads either side of the axis. The branches stand beside them, P left and N
-right, with the output at their lower end. The six switches lie above the loads
-in one ntap ring, ordered P1 P2 P3 N3 N2 N1, and a track above the switches
-joins each to the upper end of its branch. The vdd rail runs just above the
-loads' ring and taps the main loads. The switch sources are gathered on a track
-of their own into the n-well ring, which the rail taps, because rail taps at
-the switch columns would crowd the wide taps of the main loads below them.
+Each output runs past its sink and its ring onto the bottom plate pin of its
+neutralisation MIM (or a bare link where the sizing has no neutralisation),
+which lies under the gate tracks just outside the ring. A 0.68 um track climbs
+from there to the main load and the three branches of that side, which stand
+on the pair's ring over that end, the main load outermost. The main load is
+one rppd segment whose value at bcs, heads counted, equals the sizing's two
+segments in series. The six switches lie over the middle of the pair in one
+ntap ring, ordered P1 P2 P3 N3 N2 N1, and three tracks above them join each
+switch to the upper end of its branch.
+
+The coupling capacitors flank the pair, each with its top plate towards the
+pair, and each gate track runs straight from its tap past the neutralisation
+MIM to the top plate's pin. The gate bias resistors stand over the
+neutralisation MIMs, clear of the output's climb, so that the coupling comes up
+to the MIM. The gate track takes the top plate's stack through a stub of twice
+the stack's width and four cuts, which Mn.f keeps clear of the plate.
+`gain_stage(plate="top_to_input")` turns each coupling so that its bottom
+plate faces the pair instead. That plate runs up to its stack, so the stub
+there keeps to the stack's width and two cuts, and the gate route then misses
+its 20 ohm limit (see Stage extraction in `studies/extraction/results.md` for
+the measurement of both).
+
+The vdd rail runs on Metal4 over the coupling plates, the main loads and the
+switches' tracks, and taps the main loads and the n-well ring, into which a
+track of their own gathers the switch sources. Where a tall coupling would put
+the rail over every other tile, the switches stand over the rail instead, so
+that the cell reaches it. The vb track runs high over the middle of the cell,
+far from the outputs, and each bias resistor's vb end reaches it through the
+resistor on a Metal2 stub.
 
 Nothing below Metal5 lies under a coupling plate, and Metal4 carries only the
-two rails. Each coupling's top-plate stack is kept clear of both gate tracks
+two rails. Each coupling's pair-side stack is kept clear of both gate tracks
 and reached by a short stub, because a Via2 array dropped onto the stack would
 land among the stack's own Via2 cuts. The stack lies below the gate tracks
 where the coupling then still clears the return of tail p, and above them
@@ -344,28 +361,36 @@ it. The tiler refuses a track of another net across the stack, and
 | --- | --- |
 | inp, inn | input pins, on the bottom plates of the coupling |
 | g1p, g1n | gates of the pair and top plates of the coupling (g1p drives outn) |
-| outp, outn | drains of the pair, joined to the main loads, the branches and the neutralisation |
+| outp, outn | drains of the pair, joined to the bleed sinks, the main loads, the branches and the neutralisation |
 | vb | gate bias, through the rhigh resistors to g1p and g1n |
 | itail | drain and gate of the tail master, which the bias feeds |
+| ibleed | drain and gate of the bleed master, which the bias feeds with the rest of the code-15 current over the bleed ratio |
 | s1, s2, s3 | gates of the switches of branches 1 to 3 on both sides (a branch conducts when its gate is low) |
 | vdd, vss | Metal4 rails |
+
+The bleed sinks are sized in `designs.vga.sizing.sizes()` (`bleed_device`):
+L 0.13 um and 0.5 V of overdrive at ss and 125 °C on the largest bleed, the
+code-15 tail at the top trim less the code-0 tail, 0.70 mA. Each sink is 8
+fingers of 0.59 um and the master one such finger, so the pin carries an
+eighth of a sink's current. At code 0 the sink's saturation voltage at ss_hot
+is 0.375 V against 0.617 V on the output (schematic, trim 1.0).
 
 The build prints the degeneration of each side: Rs a side from the drawn width
 plus the route from each tap on the pair's source bus to its Rs head, at the
 high end, which must stay at most 12 ohm (design review, finding 15).
 `tests/test_stage.py` holds it there. The build also prints each gate route
-from the coupling's top plate to the pair's gate bus, which must stay at most
+from the coupling's plate to the pair's gate bus, which must stay at most
 20 ohm at the high end, each output path from the main load through its link
 to the drain bus, each tail path from its farthest strap cluster to Rs, and
 the largest pair of every route. At today's sizing point the build gives these
-values (high end, with typical in parentheses where the build prints it):
+values (high end):
 
 | Figure | Value |
 | --- | --- |
-| Rs a side and route from sa to Rs (sp) | 6.82 ohm (5.31 ohm) |
-| Rs a side and route from sb to Rs (sn) | 7.73 ohm (5.71 ohm) |
-| gate route from the coupling to the gate bus | 18.60 ohm on g1p, 18.50 ohm on g1n |
-| output path from the main load to the drain bus | 23.07 ohm on outp, 23.03 ohm on outn |
+| Rs a side and route from sa to Rs (sp) | 6.82 ohm (5.31 ohm typical) |
+| Rs a side and route from sb to Rs (sn) | 7.73 ohm (5.71 ohm typical) |
+| gate route from the coupling to the gate bus | 16.82 ohm on g1p, 16.77 ohm on g1n |
+| output path from the main load to the drain bus | 22.92 ohm on outp, 22.89 ohm on outn |
 | tail path from its farthest cluster to Rs | 36.16 ohm on sp (through the link), 12.67 ohm on sn |
 
 You find the stage bench on the schematic and on both extractions, with the
