@@ -188,8 +188,9 @@ fingers of 0.59 um (4.72 um) and its master one such finger. The short L and
 the high overdrive keep the sink's drain small, because it loads the output at
 every code. At code 0 and trim 1.0 the sink's saturation voltage is 0.375 V at
 ss_hot against 0.617 V on the output, and 0.326 V against 0.623 V at ss_cold
-(schematic). A sink drawn at 0.4 V of overdrive was 6.92 um wide and cost 2 %
-more bandwidth on the extracted stage (Stage extraction, Redrawn stage).
+(schematic). A sink drawn at 0.4 V of overdrive was 6.92 um wide, and with it
+the extracted stage had 1.7 % less bandwidth at tt (Stage extraction, Redrawn
+stage).
 
 One replica serves every stage at the same current density, and a stage at
 another density gets its own. Each replica is one finger of a pair of at least

@@ -89,10 +89,12 @@ track between the gate buses couples 2.1 fF to g1p and 1.1 fF to g1n), and
 (Cgd overlap 1.81 fF and drain junction 0.88 fF, from the kit's model at the
 operating point). That costs 3.9 % of bandwidth at code 15. At code 0, where
 each sink carries 0.64 mA, its output conductance lowers the stage's output
-resistance, which gives 1.1 % more bandwidth and 0.50 dB less gain a stage
-than ideal bleeds (3.86 against 4.36 dB at code 0). The sinks were first drawn
-at 0.4 V of overdrive with seven cuts on their drain, which cost 5 % at code 15
-(3.387 GHz), and were redrawn at 0.5 V with three cuts.
+resistance, which gives 1.1 % more bandwidth and 0.51 dB less gain a stage
+than ideal bleeds (3.86 against 4.38 dB at code 0). The sinks were first drawn
+at 0.4 V of overdrive (6.92 um) with seven cuts on their drain. In runs of
+`changes.py` on earlier, uncommitted states of the cell, those sinks cost 5.0 %
+at code 15 (3.387 against 3.564 GHz without them), and redrawing them at 0.5 V
+with three cuts gained 1.7 % (3.420 to 3.478 GHz).
 
 Turning each coupling so that its bottom plate faces the pair (row four) puts
 the lighter top plate on the input pin. The node stays within 0.1 fF, the
