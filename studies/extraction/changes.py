@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 from designs.vga import bench, cells
 from doltile import netlister, tiler
 from doltile.extracted import ExtractedError, capacitance
@@ -38,10 +40,20 @@ def without_bleeds(placement):
     return placement
 
 
+def vb_low(placement):
+    """The stage with its vb track moved down to the pair's ring, where the first layout ran it."""
+    ring = placement.tile("PR")
+    top = ring.y + ring.primitive.draw(db.Layout()).height
+    route = next(route for route in placement.routes if route.net == "vb")
+    route.track = round(top / ring.primitive.tech.pitch) - 1
+    return placement
+
+
 VARIANTS = {
     "drawn": lambda: cells.gain_stage(),
     "top_to_input": lambda: cells.gain_stage(plate="top_to_input"),
     "no_bleeds": lambda: without_bleeds(cells.gain_stage()),
+    "vb_low": lambda: vb_low(cells.gain_stage()),
 }
 
 

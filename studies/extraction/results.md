@@ -68,20 +68,25 @@ every branch is off.
 | redrawn, no sinks | 15.57 | 26.01 | 14.53 | 47.24 | 8.08 | 3.605 | 3.442 | 0.474 |
 | redrawn, with sinks (drawn) | 15.57 | 27.81 | 15.99 | 50.50 | 8.07 | 3.463 | 3.479 | 0.482 |
 | drawn, bottom plate to the pair | 10.55 | 32.69 | 15.99 | 50.43 | 8.02 | 3.476 | 3.492 | 0.482 |
+| drawn, vb track back over the pair | 15.56 | 27.76 | 17.43 | 51.87 | 8.07 | 3.433 | 3.448 | 0.482 |
 
 The redraw moved the loads from one matched array over the pair's middle to one
 main load and three branches over each end of the pair, took the vb track from
 just above the pair to the top of the cell, put the gate bias over the
 neutralisation so that the coupling comes 5.76 um nearer, and tapped the
 coupling's stack with four cuts. Together these took 3.9 fF off outp and
-4.0 fF off the node, for 1.5 % more bandwidth at code 15. The node's parts
-alone carry about 33.7 fF (the pair alone 9.17 fF on outp and 10.45 fF on
-g1p, the coupling alone 13.57 and 9.47 fF on its two plates, less 9.0 fF
-between them), so the routes of the first layout added 17.6 fF and those of
-the redrawn cell 13.6 fF without the sinks, against the budget of 8 fF. The
-budget is not met. Most of what remains is the pair's own drain and gate
-buses, seen in the stage with the gate track, the neutralisation's stack and
-the coupling's pin.
+4.0 fF off the node, for 1.5 % more bandwidth at code 15. Of these changes
+only the vb track was measured on its own: the last row moves it back to the
+top edge of the pair's ring, where the first layout ran it over the pair,
+which puts 1.4 fF back on outp and costs 0.9 % of bandwidth. The other three
+were measured together.
+
+The node's parts alone carry about 34.6 fF: the pair alone 9.63 fF on outp and
+10.92 fF on g1p, the coupling alone 13.57 and 9.47 fF on its two plates, less
+twice the 4.5 fF between them (`wiring.py --parts`, run by `run.sh` on this
+tree). The routes of the first layout therefore added 16.7 fF and those of the
+redrawn cell 12.6 fF without the sinks, against the budget of 8 fF, which is
+not met. The remaining routes were not broken down further by part.
 
 The bleed sinks add 1.5 fF of wiring on outp and 1.8 fF on g1p (the bleed
 track between the gate buses couples 2.1 fF to g1p and 1.1 fF to g1n), and
@@ -107,7 +112,7 @@ towards the pair.
 The pair was not redrawn as a cross-quad. With four units a device and a dummy
 at each row end, two rows of a cross-quad hold six slots each against ten in
 one row, so each bus would be 0.6 of today's length, not half. Even if the
-pair's whole wiring shrank in that ratio, the node would lose about 7.8 fF,
+pair's whole wiring shrank in that ratio, the node would lose about 8.2 fF,
 about 6 % of the 133 fF that the bandwidth test of `tests/test_stage_bench.py`
 counts on it at tt, while the upper row's sources would have to be
 brought down to Rs within the 12 ohm of degeneration. The finger width that
