@@ -173,8 +173,8 @@ def run(netlist, corner, folder, design=None):
         raise BenchError(f"{netlist}: no whole gain_stage subcircuit")
 
     # Refuse a port that reaches no element, as a cut netlist leaves, before a long run on it
-    body = text[header.end():]
-    nodes = {node.split("__")[0] for line in body.splitlines() if line[:1].upper() in "XRCM"
+    elements = text[header.end():]
+    nodes = {node.split("__")[0] for line in elements.splitlines() if line[:1].upper() in "XRCM"
              for node in line.split()[1:] if "=" not in node}
     loose = [port for port in header.group(1).split() if port not in nodes]
     if loose:

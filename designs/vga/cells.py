@@ -545,9 +545,9 @@ def gain_stage(size=None, plate="bottom_to_input"):
         column = line(link_column if side == "P" else 2 * axis - link_column)
         routes.append(Route(out, [("XP", out_bus, *tap), (sink, "d", None, BLEED_STUB, BLEED_CUTS),
                                   (*link_pin, column, TAP_STUB, TAP_CUTS)], track[out_bus]))
-        pins = [(*link_pin, column, TAP_STUB, 2 * TAP_CUTS)]
-        pins += [(tile.name, "plus", None, 1.92 if tile.name.startswith("RL") else None, 4 if tile.name.startswith("RL") else 1)
-                 for tile in load_tiles[side]]
+        main, *branch_tiles = load_tiles[side]
+        pins = [(*link_pin, column, TAP_STUB, 2 * TAP_CUTS), (main.name, "plus", None, 1.92, 4)]
+        pins += [(tile.name, "plus") for tile in branch_tiles]
         routes.append(Route(out, pins, upper_track, width=LOAD_WIDTH))
 
     # Join the switch gates, nested from the outside in, and each switch to its branch above them.
@@ -572,9 +572,9 @@ def gain_stage(size=None, plate="bottom_to_input"):
     # Run vb high over the middle, far from the outputs, on the highest track under the bias resistors'
     # tops that the switches and the rail leave free. The bias ends reach it through the resistors.
     bias_top = bias_y + bias.height
-    busy = set(range(source_track, drain_track + branches)) | {rail_track - 1, rail_track, rail_track + 1}
+    taken = set(range(source_track, drain_track + branches)) | {rail_track - 1, rail_track, rail_track + 1}
     vb_track = next(number for number in range(math.floor(round(bias_top / pitch, 6)) - 1, 0, -1)
-                    if number not in busy)
+                    if number not in taken)
     routes.append(Route("vb", [("BP", "plus"), ("BN", "minus")], vb_track))
 
     # Run vss under the mirror's ring, and vdd on its track
