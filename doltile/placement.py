@@ -105,6 +105,8 @@ class Placement:
         duplicate = {name for name in names if names.count(name) > 1}
         if duplicate:
             raise PlacementError(f"{self.name}: tile names used twice: {', '.join(sorted(duplicate))}")
+        if RING in names:
+            raise PlacementError(f"{self.name}: the tile name {RING} is kept for the placement's guard ring")
         nets = set()
         for tile in self.tiles:
             ports = set(tile.primitive.fragment().ports)

@@ -37,6 +37,8 @@ class Built:
     labels: list = field(default_factory=list)   # (port, layer, box) as labelled
     networks: list = field(default_factory=list)  # wires.Network of every route and rail
     tech: object = None
+    landed: list = field(default_factory=list)   # (network index, tile, layer, box) of each pin a route reaches
+    reached: dict = field(default_factory=dict)  # (tile, pin index) -> what joins that pin shape to its net
 
     def data(self, placement):
         """Placement data with the drawn positions and sizes."""
@@ -146,6 +148,7 @@ def build(placement, tech=None):
     _check_routes(built, placement, tech)
     _check_rails(built, placement, tech)
     _label(built, placement, tech)
+    _check_reached(built, placement, tech)
     return built
 
 
@@ -397,6 +400,7 @@ def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_coun
     x = round(column * pitch, 4)
     option = options(layer, box, column)
     label = _pin_label(network, pin)
+    built.landed.append((len(built.networks), tile_name, layer, box))
 
     # Drop a Via2 array straight onto a Metal2 pin under the track
     if option[0] == "direct":
@@ -510,6 +514,33 @@ def _rail(built, placement, rail, tech):
     built.rails[rail.net] = ("Metal4", (0.0, low, built.width, high))
 
 
+def _metal_and_cuts(layout, cell, tech):
+    """A drawn cell's own metals from Metal1 to TopMetal1, merged, and its via cuts, by layer name."""
+    metal, cuts = {}, {}
+    for name in [VIA_STACK[0][0]] + [upper for _, _, upper in VIA_STACK]:
+        layer = tech.layer(name)
+        metal[name] = db.Region(cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype))).merged()
+    for _, via, _ in VIA_STACK:
+        layer = tech.layer(via)
+        cuts[via] = db.Region(cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype)))
+    return metal, cuts
+
+
+def _grow(metal, cuts, boxes):
+    """The metal that some boxes touch, followed through the vias until no via adds a piece, by layer."""
+    reached = {name: metal[name].interacting(boxes[name]) for name in metal}
+    count = sum(region.count() for region in reached.values())
+    while True:
+        for lower, via, upper in VIA_STACK:
+            joining = cuts[via].interacting(reached[lower]) + cuts[via].interacting(reached[upper])
+            for name in (lower, upper):
+                reached[name] = metal[name].interacting(reached[name] + joining)
+        grown = sum(region.count() for region in reached.values())
+        if grown == count:
+            return reached
+        count = grown
+
+
 def _trace(layout, cell, pins, tech):
     """A drawn cell's own metal on the route layers, by port, and the part that reaches no pin.
 
@@ -517,31 +548,12 @@ def _trace(layout, cell, pins, tech):
     TopMetal1, and its box counts as metal of its port even where nothing is drawn.
     Returns ({port: {layer: region}}, {layer: region}) in the cell's dbu.
     """
-    layers = [VIA_STACK[0][0]] + [upper for _, _, upper in VIA_STACK]
-    metal, cuts = {}, {}
-    for name in layers:
-        layer = tech.layer(name)
-        metal[name] = db.Region(cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype))).merged()
-    for _, via, _ in VIA_STACK:
-        layer = tech.layer(via)
-        cuts[via] = db.Region(cell.begin_shapes_rec(layout.layer(layer.number, layer.datatype)))
-
-    # Grow each port from its pins until no via adds a piece
+    metal, cuts = _metal_and_cuts(layout, cell, tech)
     traced = {}
     for port in dict.fromkeys(pin.port for pin in pins):
         boxes = {name: _region(tech, [pin.box for pin in pins if pin.port == port and pin.layer == name])
-                 for name in layers}
-        reached = {name: metal[name].interacting(boxes[name]) for name in layers}
-        count = sum(region.count() for region in reached.values())
-        while True:
-            for lower, via, upper in VIA_STACK:
-                joining = cuts[via].interacting(reached[lower]) + cuts[via].interacting(reached[upper])
-                for name in (lower, upper):
-                    reached[name] = metal[name].interacting(reached[name] + joining)
-            grown = sum(region.count() for region in reached.values())
-            if grown == count:
-                break
-            count = grown
+                 for name in metal}
+        reached = _grow(metal, cuts, boxes)
         traced[port] = {name: reached[name] + boxes[name] for name in ROUTE_LAYERS}
 
     # Keep what no pin reaches apart
@@ -637,3 +649,106 @@ def _label(built, placement, tech):
         text = db.Text(port, db.Trans(tech.to_dbu((left + right) / 2), tech.to_dbu((bottom + top) / 2)))
         built.cell.shapes(_layer(built, tech, layer, "pin")).insert(text)
         built.labels.append((port, layer, (left, bottom, right, top)))
+
+
+def _joined_pins(layout, cell, pins, tech):
+    """A group number for each pin shape of a drawn cell, shared by shapes that the cell's own metal joins."""
+    metal, cuts = _metal_and_cuts(layout, cell, tech)
+    grown = []
+    for pin in pins:
+        boxes = {name: _region(tech, [pin.box]) if name == pin.layer else db.Region() for name in metal}
+        reached = _grow(metal, cuts, boxes)
+        grown.append({name: reached[name] + boxes[name] for name in metal})
+
+    # Number the groups by their first shape
+    groups = list(range(len(pins)))
+    for index, reached in enumerate(grown):
+        for earlier in range(index):
+            if groups[earlier] == earlier and any(not reached[name].interacting(grown[earlier][name]).is_empty()
+                                                  for name in metal):
+                groups[index] = earlier
+                break
+    return groups
+
+
+def _touch(first, second):
+    """Two boxes in um share an area or a length of edge, not a corner alone."""
+    left, bottom = max(first[0], second[0]), max(first[1], second[1])
+    right, top = min(first[2], second[2]), min(first[3], second[3])
+    return right >= left - 1e-6 and top >= bottom - 1e-6 and (right - left > 1e-6 or top - bottom > 1e-6)
+
+
+def _check_reached(built, placement, tech):
+    """Every net's tile pin shapes form one piece, joined by routes, rails, rings and abutting pins of the net.
+
+    Pin shapes that a tile's own metal joins count as one. A piece of a single
+    tile's group is accepted alone only where it carries a port label. Records
+    what reaches each shape in built.reached.
+    """
+    shapes = []
+    placed = [(tile.name, tile.nets, built.tiles[tile.name]) for tile in placement.tiles]
+    if built.ring is not None:
+        placed.append((RING, {"tie": placement.ring.net}, (0.0, 0.0, built.ring)))
+    cache = built.layout.__dict__.setdefault("_doltile_joined", {})
+    for tile_name, nets, (x, y, drawn) in placed:
+        index = drawn.cell.cell_index()
+        if index not in cache:
+            cache[index] = _joined_pins(built.layout, drawn.cell, drawn.pins, tech)
+        for number, pin in enumerate(drawn.pins):
+            box = (round(pin.box[0] + x, 4), round(pin.box[1] + y, 4), round(pin.box[2] + x, 4), round(pin.box[3] + y, 4))
+            shapes.append({"tile": tile_name, "index": number, "port": pin.port, "net": nets.get(pin.port),
+                           "layer": pin.layer, "box": box, "group": (tile_name, cache[index][number])})
+
+    parent = {}
+
+    def find(item):
+        while parent.setdefault(item, item) != item:
+            item = parent[item]
+        return item
+
+    def join(first, second):
+        parent[find(first)] = find(second)
+
+    # Join each tile's groups through the routes and rails that land on them, and through abutting pins
+    joins = {shape["group"]: [] for shape in shapes}
+    for network, tile_name, layer, box in built.landed:
+        for shape in shapes:
+            if shape["tile"] == tile_name and shape["layer"] == layer and shape["box"] == tuple(box):
+                joins[shape["group"]].append(f"{built.networks[network].kind} {built.networks[network].net}")
+                join(shape["group"], ("network", network))
+    labelled = []
+    for port, layer, box in built.labels:
+        for shape in shapes:
+            if shape["net"] == port and shape["layer"] == layer and shape["box"] == tuple(box):
+                joins[shape["group"]].append(f"port {port}")
+                labelled.append(shape["group"])
+        if built.rails.get(port) == (layer, tuple(box)):
+            labelled += [("network", index) for index, network in enumerate(built.networks)
+                         if network.kind == "rail" and network.net == port]
+    for i, first in enumerate(shapes):
+        for second in shapes[i + 1:]:
+            if first["tile"] != second["tile"] and first["layer"] == second["layer"] and first["net"] is not None \
+                    and first["net"] == second["net"] and _touch(first["box"], second["box"]):
+                joins[first["group"]].append(f"pin {second['tile']}.{second['port']}")
+                joins[second["group"]].append(f"pin {first['tile']}.{first['port']}")
+                join(first["group"], second["group"])
+
+    # Take the piece with the most shapes as the net's own, and refuse the first shape outside it. A
+    # piece of one tile's group needs a port label, since a route that lands on it alone joins nothing.
+    labelled = {find(item) for item in labelled}
+    pieces = {}
+    for shape in shapes:
+        pieces.setdefault(shape["net"], {}).setdefault(find(shape["group"]), []).append(shape)
+    for net, found in pieces.items():
+        main = max(found.values(), key=len)
+        for root, piece in found.items():
+            shape = piece[0]
+            alone = len({member["group"] for member in piece}) == 1 and root not in labelled
+            where = f"{placement.name}: pin {shape['tile']}.{shape['port']} on {shape['layer']} at {shape['box']} um"
+            if piece is not main:
+                raise TilerError(f"{where} is joined to the other pins of net {net} by no route, rail, ring or "
+                                 "abutting pin")
+            if alone:
+                raise TilerError(f"{where} joins no other pin of net {net} and carries no port label")
+    for shape in shapes:
+        built.reached[(shape["tile"], shape["index"])] = sorted(set(joins[shape["group"]]))

@@ -255,6 +255,9 @@ def test_every_pin_reached_from_above(tech, rows):
     track = round((array.pin_height + band) / tech.pitch)
     for port in ("d_oa", "d_ob", "g_a", "g_b", "s"):
         left, right = mirror_tile(array, "L"), mirror_tile(array, "R", width)
+
+        # Put each array's source pad on a net of its own, which only the route of s joins
+        left.nets["s"] = right.nets["s"] = "s"
         right.nets = {key: net if net == "vss" else net + "r" for key, net in right.nets.items()}
         right.nets[port] = left.nets[port]
         ports = sorted(set(left.nets.values()) | set(right.nets.values()))
@@ -312,7 +315,11 @@ def test_strap_lands_on_a_bus_pin(tech):
     array = MirrorArray(PAIR, w=2.0, l=0.5, bus_pins=True)
     band = GuardRing("ptap", 1.0, 1.0).band
     track = round((band + array.levels["d_oa"]) / tech.pitch)
-    placement = Placement("strap", ["d_oa", "g_a", "vss"], [mirror_tile(array)], ring=Ring("ptap", "vss"),
+
+    # Export the source pad, which no route or ring reaches here
+    tile = mirror_tile(array)
+    tile.nets["s"] = "s"
+    placement = Placement("strap", ["d_oa", "g_a", "s", "vss"], [tile], ring=Ring("ptap", "vss"),
                           routes=[Route("d_oa", [("XM", "d_oa", 8), ("XM", "d_oa", 12)], track)])
     built = tiler.build(placement)
     (network,) = built.networks

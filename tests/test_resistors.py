@@ -11,8 +11,8 @@ import pytest
 from designs.vga import cells
 from doltile import netlister, tiler
 from doltile import tech as techmod
-from doltile.placement import Placement, Route, Tile
-from doltile.primitives import PrimitiveError, Resistor, ResistorArray
+from doltile.placement import Placement, Ring, Route, Tile
+from doltile.primitives import GuardRing, PrimitiveError, Resistor, ResistorArray
 
 GENERATORS = [Resistor, ResistorArray]
 LEAST = {"rppd": ("Rppd.a", "Rppd.e"), "rhigh": ("Rhi.a", "Rhi.f")}
@@ -197,13 +197,16 @@ def test_bodies_are_drawn_at_their_size(tech):
 
 
 def test_array_pins_reached_by_routes(tech):
-    # Two arrays side by side with each end joined to its twin on a track of its own
+    # Two arrays one above the other with each end joined to its twin on a track of its own.
+    # Both arrays span the ring, so that every dummy tie meets a side of it.
     array = ResistorArray("rppd", w=2.0, l=1.005, segments=2)
-    width = array.draw(db.Layout()).width
+    height = array.draw(db.Layout()).height
+    lift = round(GuardRing("ptap", 1.0, 1.0).band / tech.pitch)
     nets = {"a1": "a1", "a2": "a2", "b1": "b1", "b2": "b2", "sub": "vss"}
-    tiles = [Tile("X1", array, 0, 0, dict(nets)), Tile("X2", array, width, 0, dict(nets))]
-    routes = [Route(port, [("X1", port), ("X2", port)], track) for track, port in enumerate(("a1", "a2", "b1", "b2"), 2)]
-    built = tiler.build(Placement("twins", ["a1", "a2", "b1", "b2", "vss"], tiles, routes))
+    tiles = [Tile("X1", array, 0, 0, dict(nets)), Tile("X2", array, 0, height, dict(nets))]
+    routes = [Route(port, [("X1", port), ("X2", port)], track)
+              for track, port in enumerate(("a1", "a2", "b1", "b2"), 2 + lift)]
+    built = tiler.build(Placement("twins", ["a1", "a2", "b1", "b2", "vss"], tiles, routes, ring=Ring("ptap", "vss")))
     assert len(built.routes) == 4
 
 

@@ -147,7 +147,7 @@ def test_every_port_labelled_on_metal(built_stage):
 
 # Floorplan
 
-PAIRED = [("CP", "CN"), ("CNP", "CNN"), ("BP", "BN"), ("LP", "LN"), ("RLP", "RLN")]
+PAIRED = [("CP", "CN"), ("CNP", "CNN"), ("BP", "BN"), ("LP", "LN"), ("RLP", "RLN"), ("TP", "TN")]
 PAIRED += [(f"RBP{k}", f"RBN{k}") for k in (1, 2, 3)]
 
 
@@ -281,6 +281,33 @@ def test_tracks_clear_the_capacitor_stacks_of_other_nets(built_point):
         for tile_name, port, stack_net, region in stacks:
             if stack_net != net:
                 assert regions["Metal3"].interacting(region).is_empty(), f"{net} crosses {tile_name}.{port}"
+
+
+def test_every_pin_of_the_pair_reached(built_point):
+    name, _, placement, built = built_point
+    _, _, pair = built.tiles["XP"]
+    for index, pin in enumerate(pair.pins):
+        found = built.reached.get(("XP", index))
+        print(f"  {name} XP.{pin.port} on {pin.layer}: reached by {found}")
+        assert found
+
+
+def test_dummy_ties_join_the_pair_ring_on_metal1(built_point):
+    name, _, placement, built = built_point
+    tech = built.tech
+    index = built.layout.layer(tech.layer("Metal1").number, tech.layer("Metal1").datatype)
+    metal = db.Region(built.cell.begin_shapes_rec(index)).merged()
+    ring_x, ring_y, ring = built.tiles["PR"]
+    sides = db.Region()
+    for pin in ring.pins:
+        sides.insert(db.Box(*[tech.to_dbu(value + offset) for value, offset in zip(pin.box, (ring_x, ring_y) * 2)]))
+    x, y, pair = built.tiles["XP"]
+    for pin in pair.pins_of("b"):
+        tie = db.Box(*[tech.to_dbu(value + offset) for value, offset in zip(pin.box, (x, y) * 2)])
+        piece = metal.interacting(db.Region(tie))
+        joined = not piece.interacting(sides).is_empty()
+        print(f"  {name} dummy tie at x = {pin.box[0] + x:.2f} um: Metal1 joins the ring {joined}")
+        assert joined
 
 
 def test_signal_path_without_its_route_refused(built_stage):

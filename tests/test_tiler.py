@@ -8,6 +8,7 @@ import pytest
 from doltile import tiler
 from doltile.placement import Group, Placement, PlacementError, Rail, Ring, Route, Tile
 from doltile.primitives import CapArray, Drawn, Fragment, GuardRing, MosUnit, Pair, Pin, Primitive, enclose
+from doltile.primitives import Strap as BareStrap
 
 
 PAIR_NETS = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "sa": "sa", "sb": "sb", "b": "vss"}
@@ -26,8 +27,24 @@ def two_units(tech, second_x=None, **placement):
     return Placement("row", ports, [first, second], **placement)
 
 
+def own_sources(placement):
+    """Each unit's source on a net of its own, exported in place of a shared vss."""
+    for tile in placement.tiles:
+        tile.nets["s"] = f"{tile.name}_s"
+
+    # Drop vss where no ring carries it, since a unit's body has no pin
+    kept = [port for port in placement.ports if port != "vss" or placement.ring]
+    placement.ports = kept + [f"{tile.name}_s" for tile in placement.tiles]
+    return placement
+
+
+def tapped_sources(tech):
+    """Two units in a vss ring, both sources tapped with the ring on a vss rail."""
+    return railed(tech, [Rail("vss", [("ring", "tie"), ("M1", "s"), ("M2", "s")], track=1)])
+
+
 def test_abutted_tiles_accepted(tech):
-    built = tiler.build(two_units(tech))
+    built = tiler.build(own_sources(two_units(tech)))
     assert built.width == pytest.approx(2 * built.tiles["M1"][2].width)
 
 
@@ -65,7 +82,7 @@ def test_duplicate_tile_names_refused(tech):
 
 
 def test_ports_are_labelled_in_top_cell(tech):
-    built = tiler.build(two_units(tech, ring=Ring("ptap", "vss")))
+    built = tiler.build(tapped_sources(tech))
     texts = set()
     for index in built.layout.layer_indexes():
         for shape in built.cell.shapes(index).each():
@@ -75,13 +92,13 @@ def test_ports_are_labelled_in_top_cell(tech):
 
 
 def test_ring_moves_array_by_its_band(tech):
-    built = tiler.build(two_units(tech, ring=Ring("ptap", "vss")))
+    built = tiler.build(tapped_sources(tech))
     x, y, _ = built.tiles["M1"]
     assert x == pytest.approx(y) and x > 0
 
 
 def test_route_joins_two_gates(tech):
-    placement = two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"])
+    placement = own_sources(two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"]))
     placement.tiles[0].nets["g"] = "gate"
     placement.tiles[1].nets["g"] = "gate"
     placement.routes.append(Route("gate", [("M1", "g"), ("M2", "g")], track=2))
@@ -146,11 +163,25 @@ def test_abutting_buses_of_two_nets_refused(tech):
 
 
 def test_abutting_ties_of_one_net_accepted(tech):
-    tiler.build(twin_pairs(dict(PAIR_NETS)))
+    # Check the abutment alone, because nothing can reach the ties between the pairs
+    placement = twin_pairs(dict(PAIR_NETS))
+    layout = db.Layout()
+    layout.dbu = tech.dbu
+    drawn = {tile.name: (tile.x, tile.y, tile.primitive.draw(layout)) for tile in placement.tiles}
+    print("two pairs of one set of nets side by side, abutment only")
+    tiler._check_abutment(placement, drawn, layout, tech)
+
+
+def test_ties_between_two_pairs_refused_as_a_loose_piece(tech):
+    print("two pairs of one set of nets side by side in a vss ring")
+    placement = twin_pairs(dict(PAIR_NETS))
+    placement.ring = Ring("ptap", "vss")
+    message = refusal(placement)
+    assert "pin P1.b" in message and "by no route, rail, ring or abutting pin" in message
 
 
 def test_placement_data_holds_boxes_and_units(tech, tmp_path):
-    placement = two_units(tech)
+    placement = own_sources(two_units(tech))
     built = tiler.build(placement)
     data = built.data(placement)
     assert [entry["name"] for entry in data["tiles"]] == ["M1", "M2"]
@@ -162,7 +193,8 @@ def test_placement_data_holds_boxes_and_units(tech, tmp_path):
 
 def test_placement_data_holds_centroid_groups(tech):
     pair = Pair("nmos", w=4.0, l=0.13, nf=1)
-    placement = Placement("p", sorted(set(PAIR_NETS.values())), [Tile("P", pair, 0, 0, dict(PAIR_NETS))])
+    placement = Placement("p", sorted(set(PAIR_NETS.values())), [Tile("P", pair, 0, 0, dict(PAIR_NETS))],
+                          ring=Ring("ptap", "vss"))
     data = tiler.build(placement).data(placement)
     (group,) = data["groups"]
     assert group["name"] == "P"
@@ -170,7 +202,7 @@ def test_placement_data_holds_centroid_groups(tech):
 
 
 def test_placement_group_takes_tile_roles(tech):
-    placement = two_units(tech, groups=[Group("mirror", {"M1": "master", "M2": "out"})])
+    placement = own_sources(two_units(tech, groups=[Group("mirror", {"M1": "master", "M2": "out"})]))
     data = tiler.build(placement).data(placement)
     (group,) = data["groups"]
     assert [unit[0] for unit in group["units"]] == ["master", "out"]
@@ -184,7 +216,7 @@ def test_group_of_unknown_tile_refused(tech):
 
 
 def gate_route_placement(tech, pins, track=2):
-    placement = two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"])
+    placement = own_sources(two_units(tech, ports=["M1_d", "M2_d", "gate", "vss"]))
     placement.tiles[0].nets["g"] = placement.tiles[1].nets["g"] = "gate"
     placement.routes.append(Route("gate", pins, track=track))
     return placement
@@ -221,7 +253,7 @@ def railed(tech, rails):
 
 
 def test_rail_spans_the_cell_on_metal4(tech):
-    built = tiler.build(railed(tech, [Rail("vss", [("ring", "tie")], track=1)]))
+    built = tiler.build(own_sources(railed(tech, [Rail("vss", [("ring", "tie")], track=1)])))
     metal4 = list(db.Region(built.cell.begin_shapes_rec(built.layout.layer(50, 0))).each())
     assert len(metal4) == 1
     box = metal4[0].bbox()
@@ -258,7 +290,7 @@ def test_rails_too_near_refused(tech):
 def test_rails_of_two_nets_at_their_space_accepted(tech):
     # 1.44 um apart, 0.96 um wide: the rails keep 0.48 um between them
     placement = railed(tech, [Rail("vss", [("ring", "tie")], track=1), Rail("M1_d", [("M1", "d")], track=4)])
-    tiler.build(placement)
+    tiler.build(own_sources(placement))
 
 
 def test_rail_to_missing_ring_refused(tech):
@@ -273,12 +305,17 @@ def test_track_over_a_bus_takes_it_with_a_via_alone(tech):
     pair = Pair("nmos", w=4.0, l=0.13, nf=1)
     drawn = pair.draw(db.Layout())
     (bus,) = drawn.pins_of("da")
-    track = round((bus.box[1] + bus.box[3]) / 2 / tech.pitch, 6)
+    band = GuardRing("ptap", 1.0, 1.0).band
+    track = round((band + (bus.box[1] + bus.box[3]) / 2) / tech.pitch, 6)
     assert track == int(track)
     unit = MosUnit("nmos", w=2.0, l=0.13, nf=2)
-    placement = Placement("p", sorted(set(PAIR_NETS.values()) | {"u_g"}),
-                          [Tile("P", pair, 0, 0, dict(PAIR_NETS)),
-                           Tile("U", unit, drawn.width, 0, {"d": "da", "g": "u_g", "s": "vss", "b": "vss"})],
+
+    # Ring the pair so that both dummy ties reach vss, and keep the unit's source apart
+    inner = Tile("P", pair, band, band, dict(PAIR_NETS))
+    placement = Placement("p", sorted(set(PAIR_NETS.values()) | {"u_g", "u_s"}),
+                          [inner, enclose("R", "ptap", "vss", [inner]),
+                           Tile("U", unit, round(drawn.width + 2 * band, 4), band,
+                                {"d": "da", "g": "u_g", "s": "u_s", "b": "vss"})],
                           routes=[Route("da", [("P", "da"), ("U", "d")], track=int(track))])
     built = tiler.build(placement)
     assert db.Region(built.cell.begin_shapes_rec(built.layout.layer(29, 0))).count() == 2
@@ -525,7 +562,8 @@ def test_track_onto_its_own_stack_accepted(tech):
     box = stack_box(tech)
     track = round((box[1] + box[3]) / 2 / tech.pitch)
     placement = cap_between_pads(tech, "t", track, pins=[("T0", "a"), ("C", "top")])
-    placement.tiles[2].nets["a"] = "t"
+    placement.tiles[2].nets["a"] = "spare"
+    placement.ports.append("spare")
     built = tiler.build(placement)
     (trunk,) = [polygon.bbox() for polygon in built.routes[0][1]["Metal3"].each()]
     assert trunk.right > tech.to_dbu(3.84 + box[0])
@@ -570,3 +608,129 @@ def test_track_across_metal_of_no_known_net_refused(tech):
     placement = Placement("floating", ["n", "e"], tiles, routes=[Route("n", [("T0", "a"), ("T1", "a")], 4)])
     with pytest.raises(tiler.TilerError, match="route n on Metal3 touches metal of no known net in tile E"):
         tiler.build(placement)
+
+
+# Nets in one piece
+
+def end_strap():
+    """A Metal1 strap across a tile of 0.96 um, from 0.72 to 1.2 um."""
+    return BareStrap(0.96, 0.72, 1.2)
+
+
+def net_row(tiles, ports=("n",)):
+    """Tiles of one pin each, all on net n, from (name, primitive, x)."""
+    return Placement("pieces", list(ports), [Tile(name, primitive, x, 0, {"a": "n"}) for name, primitive, x in tiles])
+
+
+def refusal(placement):
+    with pytest.raises(tiler.TilerError) as refused:
+        tiler.build(placement)
+    message = str(refused.value)
+    print(message)
+    return message
+
+
+def test_net_in_two_pieces_refused_naming_the_stray_pin(tech):
+    print("two sources on vss with nothing between them")
+    message = refusal(two_units(tech))
+    assert "pin M2.s on Metal1" in message
+    assert "joined to the other pins of net vss by no route, rail, ring or abutting pin" in message
+
+
+def pad_beside_strap(x, shift=0.0):
+    """A strap and a pad of one net, the pad's pin at its tile's left edge moved right by shift."""
+    pad = Pad("Metal1", (shift, 0.72, round(shift + 0.96, 4), 1.2))
+    return net_row([("A", end_strap(), 0.0), ("B", pad, x)])
+
+
+def test_pin_abutting_a_pin_of_its_net_accepted(tech):
+    print("pad pin abutting the strap's end")
+    built = tiler.build(pad_beside_strap(0.96))
+    assert built.reached[("B", 0)] == ["pin A.a"]
+
+
+@pytest.mark.parametrize("step", ["pitch", "grid"])
+def test_pin_a_step_from_a_pin_of_its_net_refused(tech, step):
+    # Move the pin inside its tile for the grid step, since a tile off the pitch is refused first
+    placement = pad_beside_strap(0.96 + tech.pitch) if step == "pitch" else pad_beside_strap(0.96, tech.grid)
+    print(f"pad pin one {step} step from the strap's end")
+    assert "pin B.a" in refusal(placement)
+
+
+def test_pins_meeting_at_a_corner_alone_refused(tech):
+    print("pad pin on the strap's top right corner")
+    corner = Pad("Metal1", (0.0, 1.2, 0.96, 1.68))
+    assert "pin B.a" in refusal(net_row([("A", end_strap(), 0.0), ("B", corner, 0.96)]))
+
+    # Share one grid step of edge
+    low = round(1.2 - tech.grid, 4)
+    edge = Pad("Metal1", (0.0, low, 0.96, round(low + 0.48, 4)))
+    print(f"pad pin from {low} um, sharing {tech.grid} um of the strap's end")
+    tiler.build(net_row([("A", end_strap(), 0.0), ("B", edge, 0.96)]))
+
+
+@pytest.mark.parametrize("order", ["larger first", "smaller first"])
+def test_smaller_piece_refused_in_either_order(tech, order):
+    # The port label lands on C when it comes first, and C is still the stray
+    larger = [("A", end_strap(), 0.0), ("B", end_strap(), 0.96)]
+    smaller = [("C", end_strap(), 2.88)]
+    tiles = larger + smaller if order == "larger first" else smaller + larger
+    print(f"two abutting straps and one apart, {order}")
+    assert "pin C.a" in refusal(net_row(tiles))
+
+
+def test_lone_pin_needs_a_port_label(tech):
+    print("one strap on a net of its own, unlabelled and then a port")
+    message = refusal(net_row([("A", end_strap(), 0.0)], ports=()))
+    assert "pin A.a" in message and "joins no other pin of net" in message and "no port label" in message
+    built = tiler.build(net_row([("A", end_strap(), 0.0)]))
+    assert built.reached[("A", 0)] == ["port n"]
+
+
+def test_ring_tile_reached_on_one_side_accepted(tech):
+    placement = ringed(tech)
+    height = placement.tiles[0].primitive.draw(db.Layout()).height
+    track = int(round(height / tech.pitch)) - 1
+    placement.tiles[1].nets["s"] = "vss"
+    placement.routes.append(Route("vss", [("R", "tie", 2), ("M1", "s")], track))
+    placement.ports = ["d", "g"]
+    print(f"ring tile tapped on one side from track {track}, vss no port")
+    built = tiler.build(placement)
+    landed = [box for _, tile_name, _, box in built.landed if tile_name == "R"]
+    assert len(landed) == 1
+    assert [built.reached[("R", side)] for side in range(4)] == [["route vss"]] * 4
+
+
+def test_pins_reached_by_a_route_alone_accepted(tech):
+    print("two pads joined by a route, their net no port")
+    placement = pad_route()
+    placement.ports = []
+    built = tiler.build(placement)
+    assert built.reached[("T0", 0)] == built.reached[("T1", 0)] == ["route n"]
+
+
+def test_reached_names_every_join(tech):
+    # A strap abuts the second pad, which sits at its tile's right edge
+    edge = Pad("Metal1", (2.88, 0.72, 3.84, 1.2))
+    tiles = [Tile("T0", Pad(*PAD), 0, 0, {"a": "n"}), Tile("T1", edge, 11.52, 0, {"a": "n"}),
+             Tile("S", end_strap(), 15.36, 0, {"a": "n"})]
+    built = tiler.build(Placement("joins", ["n"], tiles, routes=[Route("n", [("T0", "a"), ("T1", "a")], 6)]))
+    for key, joins in sorted(built.reached.items()):
+        print(f"{key[0]} pin {key[1]}: {joins}")
+    assert built.reached == {("T0", 0): ["port n", "route n"], ("T1", 0): ["pin S.a", "route n"],
+                             ("S", 0): ["pin T1.a"]}
+
+
+def test_tile_named_ring_refused(tech):
+    print("loose vss pad in a tile named ring, inside a vss ring")
+    tiles = [Tile("ring", Pad(*PAD), 0, 0, {"a": "vss"})]
+    assert "kept for the placement's guard ring" in refusal(Placement("named", ["vss"], tiles, ring=Ring("ptap", "vss")))
+
+
+def test_route_landing_only_on_its_own_pin_refused(tech):
+    # Both ends of the route land on the one pad, so the route joins the pad to nothing
+    print("lone pad strapped to itself by a route, its net no port")
+    pad = Pad("Metal1", (0.96, 0.72, 2.88, 1.2))
+    placement = Placement("looped", [], [Tile("T0", pad, 0, 0, {"a": "n"})],
+                          routes=[Route("n", [("T0", "a", 3), ("T0", "a", 5)], 6)])
+    assert "pin T0.a" in refusal(placement)

@@ -8,7 +8,7 @@ from designs.vga import chain, sizing
 from doltile import tech as techmod
 from doltile.placement import ROUTE_WIDTH, Placement, Rail, Ring, Route, Tile
 from doltile.primitives import (CapArray, DacUnit, GuardRing, Link, MirrorArray, MosUnit, Pair, Resistor,
-                                ResistorArray, binary_groups, enclose)
+                                ResistorArray, Strap, binary_groups, enclose)
 
 # Input pair of a gain stage: 22 um a side at minimum length
 PAIR_W = 22.0
@@ -374,8 +374,19 @@ def gain_stage(size=None, plate="bottom_to_input"):
         Tile("BLM", parts["bleed_master"], round(pair_x - master.width, 4),
              _grid_down(pair_y - master.height, pitch), {"d": "ibleed", "g": "ibleed", "s": "vss", "b": "vss"}),
     ]
+
+    # Strap each of the pair's dummy ties to the inner edge of the pair's ring, beside the sink at that end
+    enclosed = [tiles[0]] + tiles[2:]
+    ring_left = min(tile.x for tile in enclosed)
+    ring_right = max(tile.x + tile.primitive.draw(scratch).width for tile in enclosed)
+    tie = pair_drawn.pins_of("b")[0].box
+    tie_y = _grid_down(pair_y + tie[1], pitch)
+    low, high = round(pair_y + tie[1] - tie_y, 4), round(pair_y + tie[3] - tie_y, 4)
+    right_end = round(pair_x + pair_drawn.width, 4)
+    tiles += [Tile("TP", Strap(round(pair_x - ring_left, 4), low, high), ring_left, tie_y, {"a": "vss"}),
+              Tile("TN", Strap(round(ring_right - right_end, 4), low, high), right_end, tie_y, {"a": "vss"})]
     tiles.insert(2, enclose("MR", "ptap", "vss", [tiles[1]]))
-    tiles.append(enclose("PR", "ptap", "vss", [tiles[0], tiles[3]] + tiles[4:7]))
+    tiles.append(enclose("PR", "ptap", "vss", [tiles[0]] + tiles[3:]))
     pair_ring = tiles[-1]
     inner = pair_ring.x
     ring_drawn = pair_ring.primitive.draw(scratch)

@@ -9,7 +9,8 @@ from .mos import MosUnit
 from .pair import Pair
 from .resistor import Resistor, ResistorArray
 from .ring import GuardRing, enclose
+from .strap import Strap
 
 GENERATORS = {"MosUnit": MosUnit, "Pair": Pair, "GuardRing": GuardRing, "CapArray": CapArray,
               "Resistor": Resistor, "ResistorArray": ResistorArray, "MirrorArray": MirrorArray, "DacUnit": DacUnit,
-              "Link": Link}
+              "Link": Link, "Strap": Strap}

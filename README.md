@@ -50,7 +50,7 @@ the code imports are installed.
 | Path | Contents |
 | --- | --- |
 | `doltile/tech` | layer numbers read from the kit's KLayout layer file, rule values read from the kit's DRC deck, by rule name |
-| `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, rppd and rhigh resistors and the matched load array, cap_cmim array, guard rings, Metal2 link |
+| `doltile/primitives` | MOS finger unit, common-centroid pair with dummies, rppd and rhigh resistors and the matched load array, cap_cmim array, guard rings, Metal2 link, Metal1 strap |
 | `doltile/placement.py` | tiles, routes, rails, rings and common-centroid groups of a placement, and their plain data |
 | `doltile/tiler.py` | draws a placement: tiles on the grid, a ring, routes on Metal2 and Metal3 tracks, Metal4 rails, port labels |
 | `doltile/wires.py` | the kit's sheet and cut resistances, and the series resistance of every route and rail the tiler draws |
@@ -110,6 +110,12 @@ one net with no device, centred on a grid line of its tile and half of Mn.e
 inside its edges. Each route drops a Via2 array onto the bar, or reaches it by
 a stub. The generator refuses a side below Mn.a and an area below Mn.d.
 
+A Metal1 pin that no route can land on, such as a dummy tie under the pair's
+source buses, is joined by abutment. `Strap(w, low, high)` is a bare Metal1
+strap of one net across the whole width of its tile, from `low` to `high`,
+which joins the pins that it abuts at its two ends. It keeps half of M1.b from
+its tile's bottom and top edges, and its width must be whole pitches.
+
 The tiler refuses a route whose Metal2 or Metal3 touches another route, or
 the metal of a tile on another net or on no known net, or comes nearer than
 Mn.e to any other shape on its layer. It also refuses a Metal2 track that does
@@ -123,6 +129,14 @@ through the tile's metals and vias from Metal1 to TopMetal1, and metal that no
 pin reaches is of no known net. The Metal3 of the via stack on a capacitor's
 Metal2 pin therefore carries the pin's net, and a track of another net across
 the stack is refused with the tile, the layer and the net in the message.
+
+The tile pins of each net must form one piece, because the netlister joins
+every port bound to a net whether or not the layout does. Pin shapes that a
+tile's own metal joins count as one. Routes and rails join the pins they land
+on, and two pins of one net on one layer join where they share an edge or
+overlap, which covers a ring and the ties that run out to it. The tiler refuses
+the first pin outside the net's largest piece, and a pin that nothing reaches
+and that carries no port label. `Built.reached` lists what reaches each pin.
 
 Every built cell also gets a LEF abstract in `build/lef`: its size, each port on
 the metal where it is labelled (the rail, where the port has one) and every
@@ -314,7 +328,9 @@ bleed master, one finger of the sink's finger width just under the p side's
 sink, and both sink gates and the master's diode are joined on a track that
 crosses the pair between the two gate buses. Each sink and the master tie
 their sources to the top or bottom side of the ring, the only sides where a
-Via1 fits.
+Via1 fits. The sinks keep the ring away from the pair's ends, so a strap at
+each end (`Strap`, tiles TP and TN) joins the dummy's Metal1 tie at that end to
+the side of the ring, under the sink.
 
 Each output runs past its sink and its ring onto the bottom plate pin of its
 neutralisation MIM (or a bare link where the sizing has no neutralisation),
