@@ -400,6 +400,8 @@ def _reach(built, placement, net, pin, track_y, band_width, stub_width, cut_coun
     x = round(column * pitch, 4)
     option = options(layer, box, column)
     label = _pin_label(network, pin)
+
+    # Record the landing under the index that the route's network takes once all its pins are drawn
     built.landed.append((len(built.networks), tile_name, layer, box))
 
     # Drop a Via2 array straight onto a Metal2 pin under the track
