@@ -206,8 +206,12 @@ def _pin_shapes(built, placement, tile_name, port):
     pins = drawn.pins_of(port)
     if not pins:
         raise TilerError(f"{placement.name}: tile {tile_name} has no pin shape for port {port}")
-    return [(pin.layer, (round(pin.box[0] + x, 4), round(pin.box[1] + y, 4), round(pin.box[2] + x, 4),
-                         round(pin.box[3] + y, 4))) for pin in pins]
+    return [(pin.layer, _moved(pin.box, x, y)) for pin in pins]
+
+
+def _moved(box, x, y):
+    """A tile's box in top-cell um, rounded as every pin shape the tiler compares."""
+    return (round(box[0] + x, 4), round(box[1] + y, 4), round(box[2] + x, 4), round(box[3] + y, 4))
 
 
 def _pin_box(built, placement, tile_name, port):
@@ -568,14 +572,20 @@ def _trace(layout, cell, pins, tech):
     return traced, unknown
 
 
+def _placed(built, placement):
+    """(name, nets, (x, y, drawn)) of every tile, and of the placement's ring as tile ring."""
+    placed = [(tile.name, tile.nets, built.tiles[tile.name]) for tile in placement.tiles]
+    if built.ring is not None:
+        placed.append((RING, {"tie": placement.ring.net}, (0.0, 0.0, built.ring)))
+    return placed
+
+
 def _tile_metal(built, placement, tech):
     """Every tile's own metal on the route layers as (tile, net, region) in top-cell dbu.
 
     The net is None for metal that reaches no pin, or only the pin of a port that the tile leaves unbound.
     """
-    placed = [(tile.name, tile.nets, built.tiles[tile.name]) for tile in placement.tiles]
-    if built.ring is not None:
-        placed.append((RING, {"tie": placement.ring.net}, (0.0, 0.0, built.ring)))
+    placed = _placed(built, placement)
     cache = built.layout.__dict__.setdefault("_doltile_traced", {})
     found = {name: [] for name in ROUTE_LAYERS}
     for tile_name, nets, (x, y, drawn) in placed:
@@ -688,18 +698,16 @@ def _check_reached(built, placement, tech):
     what reaches each shape in built.reached.
     """
     shapes = []
-    placed = [(tile.name, tile.nets, built.tiles[tile.name]) for tile in placement.tiles]
-    if built.ring is not None:
-        placed.append((RING, {"tie": placement.ring.net}, (0.0, 0.0, built.ring)))
+    placed = _placed(built, placement)
     cache = built.layout.__dict__.setdefault("_doltile_joined", {})
     for tile_name, nets, (x, y, drawn) in placed:
         index = drawn.cell.cell_index()
         if index not in cache:
             cache[index] = _joined_pins(built.layout, drawn.cell, drawn.pins, tech)
         for number, pin in enumerate(drawn.pins):
-            box = (round(pin.box[0] + x, 4), round(pin.box[1] + y, 4), round(pin.box[2] + x, 4), round(pin.box[3] + y, 4))
             shapes.append({"tile": tile_name, "index": number, "port": pin.port, "net": nets.get(pin.port),
-                           "layer": pin.layer, "box": box, "group": (tile_name, cache[index][number])})
+                           "layer": pin.layer, "box": _moved(pin.box, x, y),
+                           "group": (tile_name, cache[index][number])})
 
     parent = {}
 
